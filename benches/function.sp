@@ -1,0 +1,29 @@
+* fulnar function bench
+.include $ROOT/spice/fulnar.spice
+
+* POWER-UP
+* vcc comes up first with the reference off, so the ibias-off state settles and is read
+vcc vcc 0 pwl(0 0 10n {vdd})
+iref vcc ibias pwl(0 0 200n 0 210n 100u)
+
+* -30 DBM TONE FROM 50 OHM
+* 20 mV peak open circuit is 1 uW available from 50 ohm
+vsrc source 0 sin(0 20m 2.44e9 600n)
+rsrc source rfin 50
+rload rfout 0 50
+
+xdut rfin rfout vcc ibias 0 fulnar
+
+.save v(source) v(rfout) v(vcc) i(vcc) @iref[current] v(ibias) v(xdut.emit) v(xdut.coll)
++ v(xdut.xcore.mid) v(xdut.xcore.refe) l.xdut.xle.l1#branch
+
+.control
+set num_threads=1
+shell rm -f function.dat
+* Steps of at most 25 ps keep the tone at 16 points a period for the DFT
+tran 100p 700n 0 25p uic
+set wr_singlescale
+set wr_vecnames
+wrdata function.dat v(source) v(rfout) v(vcc) i(vcc) @iref[current] v(ibias) v(xdut.emit) v(xdut.coll) v(xdut.xcore.mid) v(xdut.xcore.refe) l.xdut.xle.l1#branch
+.endc
+.end

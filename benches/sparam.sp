@@ -1,0 +1,28 @@
+* fulnar S-parameters, 50 ohm ports
+.include $ROOT/spice/fulnar.spice
+
+vcc vcc 0 {vdd}
+iref vcc ibias 100u
+xdut rfin rfout vcc ibias 0 fulnar
+
+* PORTS
+vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+
+.control
+set num_threads=1
+* No save line, because ngspice drops the S vectors when any node is left unsaved.
+set wr_singlescale
+set wr_vecnames
+* Remove the last run's data so that a failed sweep cannot leave stale figures to the post script.
+shell rm -f band.txt wide.txt
+
+* BAND
+sp lin 17 2.40G 2.48G
+wrdata band.txt s_1_1 s_2_1 s_1_2 s_2_2
+
+* STABILITY
+sp dec 100 0.1G 10G
+wrdata wide.txt s_1_1 s_2_1 s_1_2 s_2_2
+.endc
+.end

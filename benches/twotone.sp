@@ -1,0 +1,70 @@
+* two-tone intermodulation at -35 dBm per tone, 2.42 and 2.46 GHz
+.include $ROOT/spice/fulnar.spice
+
+* TONES
+* Each tone's source amplitude is 2 sqrt(2 R P), twice the matched port's peak voltage
+.param pin_dbm=-35
+.param tone_v={2*sqrt(2*50*1e-3*pow(10, pin_dbm/10))}
+vtone1 tone1 0 sin(0 {tone_v} 2.42g)
+vtone2 source tone1 sin(0 {tone_v} 2.46g)
+rsrc source rfin 50
+
+* SUPPLY AND LOAD
+vcc vcc 0 {vdd}
+iref vcc ibias 100u
+rload rfout 0 50
+
+xdut rfin rfout vcc ibias 0 fulnar
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* ONLY THE PORTS, THE HBT TERMINALS AND Q1'S CURRENT
+save v(source) v(rfout) v(xdut.xcore.mid) v(xdut.emit) v(xdut.coll) v(ibias) v(xdut.xcore.refe)
+save @q.xdut.xcore.xq1a.qnpn13g2[ic] @q.xdut.xcore.xq1b.qnpn13g2[ic] @q.xdut.xcore.xq1c.qnpn13g2[ic]
+save @q.xdut.xcore.xq1d.qnpn13g2[ic] @q.xdut.xcore.xq1e.qnpn13g2[ic] @q.xdut.xcore.xq1f.qnpn13g2[ic]
+save @q.xdut.xcore.xq1g.qnpn13g2[ic] @q.xdut.xcore.xq1h.qnpn13g2[ic] @q.xdut.xcore.xq1i.qnpn13g2[ic]
+save @q.xdut.xcore.xq1j.qnpn13g2[ic] @q.xdut.xcore.xq1k.qnpn13g2[ic] @q.xdut.xcore.xq1l.qnpn13g2[ic]
+
+* A failed run must leave no waveform behind for the post script
+shell rm -f twotone.dat
+
+* TOLERANCE
+* Tighten reltol for this run, since the third-order products at rfout, tens of uV, lie under the
+* Newton tolerance that 1e-4 leaves on nodes near 2 V, and IIP3 then reads 0.1 to 0.15 dB high.
+option reltol=1e-5
+
+* SETTLING AND TWO WINDOWS
+* 200 ns to settle, then two 50 ns windows, each a whole number of periods of every tone on the
+* 20 MHz grid. Points are kept from 199 ns so that the first window lies inside the data.
+tran 4p 300n 199n 4p
+
+* Q1 COLLECTOR CURRENT
+* The VBIC collector current leaves out part of the collector's charge current, so at 2.4 GHz
+* it reads about 2% below the terminal current.
+let ic_q1 = @q.xdut.xcore.xq1a.qnpn13g2[ic]
+let ic_q1 = ic_q1 + @q.xdut.xcore.xq1b.qnpn13g2[ic]
+let ic_q1 = ic_q1 + @q.xdut.xcore.xq1c.qnpn13g2[ic]
+let ic_q1 = ic_q1 + @q.xdut.xcore.xq1d.qnpn13g2[ic]
+let ic_q1 = ic_q1 + @q.xdut.xcore.xq1e.qnpn13g2[ic]
+let ic_q1 = ic_q1 + @q.xdut.xcore.xq1f.qnpn13g2[ic]
+let ic_q1 = ic_q1 + @q.xdut.xcore.xq1g.qnpn13g2[ic]
+let ic_q1 = ic_q1 + @q.xdut.xcore.xq1h.qnpn13g2[ic]
+let ic_q1 = ic_q1 + @q.xdut.xcore.xq1i.qnpn13g2[ic]
+let ic_q1 = ic_q1 + @q.xdut.xcore.xq1j.qnpn13g2[ic]
+let ic_q1 = ic_q1 + @q.xdut.xcore.xq1k.qnpn13g2[ic]
+let ic_q1 = ic_q1 + @q.xdut.xcore.xq1l.qnpn13g2[ic]
+
+* WAVEFORMS
+let source = v(source)
+let rfout = v(rfout)
+let mid = v(xdut.xcore.mid)
+let emit = v(xdut.emit)
+let coll = v(xdut.coll)
+let ibias = v(ibias)
+let refe = v(xdut.xcore.refe)
+wrdata twotone.dat source rfout mid emit coll ibias refe ic_q1
+.endc
+.end

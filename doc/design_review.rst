@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by hand calculation from the
+kit's model cards and the specification, with no circuit simulation except one
+ngspice run on the resistor noise temperature (finding 9). Every finding below
+was accepted and the plan carries its fix. A second reading of the plan found
+two more cases (11 and 12), which were then checked by simulation here.
+
+No limit was eased for any fix.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A matched, inductively degenerated stage at the first plan's 0.3 S gives
+       IIP3 of -17 to -20 dBm at tt and down to -24 dBm at fast_cold.
+     - high
+     - Cex, a 0.7 pF base-emitter cap_cmim, brings C_in near 1.6 pF and
+       Gm_s to about 0.07 S.
+     - twotone bench, rows iip3 at every corner (signoff configuration
+       fulnar)
+   * - 2
+     - S21 computed 12 dB low in the plan. At -30 dBm per tone the collector
+       swing takes Vce2 to about 1.9 V at fast_cold.
+     - high
+     - About 120 ohm at coll, vb2 at 0.88 vcc, two-tone test at -35 dBm per
+       tone.
+     - twotone bench, row vce_peak, and its per-tone collector current
+       (ic_tone1_ma, ic_tone2_ma)
+   * - 3
+     - Ropt = 50 ohm at 110 uA a stripe needs 140 to 160 stripes and 30 to 35 mW.
+     - high
+     - Q1 at about 33 uA a stripe, where NFmin is still flat, with 120 stripes
+       and 4 mA.
+     - make sizing (NFmin, Ropt and stripes times Ropt against density)
+   * - 4
+     - At 41 stripes the reactance at the base, Lg loss, the Rb feed and base
+       shot noise give NF of 3.5 to 3.6 dB at slow_hot.
+     - high
+     - The resize of finding 3, Rb of 10 kohm, Lg below 90 ohm of reactance.
+     - noise bench at every corner, and its contribution list at slow_hot
+       (design notes)
+   * - 5
+     - One Qref instance against four or five Q1 instances, with the kit's
+       10 percent area mismatch each, puts about 38 percent of 20-sample seed
+       sets over 12 mW.
+     - high
+     - Qref as three Nx=1 instances and Q1 as twelve Nx=10 instances, never m=.
+     - row power, 20 mismatch samples
+   * - 6
+     - Base current taken from ibias and the Le model's resistance pull Ic1 low
+       by 10 to 18 percent at slow_hot.
+     - medium
+     - Rref raised above N Rb for the diverted base current, Rqe = N times the
+       Le model's resistance. See the design notes for the Rb feedback factor
+       that the plan's formula missed.
+     - function bench, figure ic1_over_iref at every corner
+   * - 7
+     - A log sweep has one point in 2.40 to 2.48 GHz, so the worst S11 in band
+       is missed.
+     - medium
+     - S11 from a linear 2.40 to 2.48 GHz sweep in 5 MHz steps, edges included.
+     - sparam bench; tests/test_sparam.py puts the peak at either edge in both
+       orders
+   * - 8
+     - The function rows are read from power-up, but the plan started from the
+       operating point, which reads the idle current early and low.
+     - medium
+     - The function bench ramps vcc and ibias from zero and fails unless two
+       idle reads 50 ns apart agree within 0.5 percent.
+     - function bench at every corner; tests/test_function.py
+   * - 9
+     - A resistor temp= parameter makes 317 K of noise in .noise, so NF reads
+       0.2 dB low.
+     - medium
+     - Noiseless source and load, NF = 1 + inoise^2 / (4 k 290 K Rs).
+     - tests/test_noise.py runs the noise bench on a matched 6.02 dB pad at
+       -40, 27 and 85 C (5.33, 6.13 and 6.72 dB)
+   * - 10
+     - The base network's 35 ns time constant moves the bias during a two-tone
+       window that starts at 50 ns.
+     - low
+     - Two-tone windows open after 200 ns from the operating point.
+     - twotone bench, which fails when its two windows differ by more than
+       0.2 dB
+   * - 11
+     - Cex adds 10.7 mS to the susceptance of Yopt, so the input stage's Ropt
+       cannot reach the 50 ohm that Le sets for Re(Zin).
+     - medium
+     - See the design notes. The loss was measured by the sizing bench and the
+       noise bench.
+     - make sizing (stage Ropt and Xopt with and without Cex), noise bench
+   * - 12
+     - With vcc up and ibias off, Q1 is off, Q2 leaks and mid rises towards
+       vb2, which puts about 1.76 V across Q1 at fast_hot.
+     - high
+     - A 100 kohm rppd bleed (Rbl) from mid to gnd. The function bench reads
+       every HBT's Vce with vcc up and ibias off, after it settles, and
+       vce_dc_max_v takes the higher of that and the biased reading.
+     - function bench, row vce_dc at every corner (vce_off_max_v)

@@ -1,0 +1,106 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from fulnar.spectrum import SpectrumError, tone_amplitude
+from fulnar.wrdata import DataError, read
+
+# TIMES OF THE FUNCTION BENCH
+# vcc is up at 10 ns, the reference ramps from 200 to 210 ns, the tone starts at 600 ns
+OFF_READS = (150e-9, 200e-9)
+IDLE_READS = (550e-9, 600e-9)
+GAIN_WINDOW = (650e-9, 700e-9)
+TONE = 2.44e9
+
+# Two reads of a settled state agree within this share
+SETTLED = 0.005
+
+COLUMNS = ["time", "v(source)", "v(rfout)", "v(vcc)", "i(vcc)", "@iref[current]", "v(ibias)",
+           "v(xdut.emit)", "v(xdut.coll)", "v(xdut.xcore.mid)", "v(xdut.xcore.refe)",
+           "l.xdut.xle.l1#branch"]
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def at(data, name, time):
+    t = data["time"]
+    if not t[0] <= time <= t[-1]:
+        raise MeasureError(f"{time:.4g} s is outside the run, which ends at {t[-1]:.4g} s")
+    return float(np.interp(time, t, data[name]))
+
+
+def collector_emitter(data, time):
+    mid = at(data, "v(xdut.xcore.mid)", time)
+    return {
+        "q1": mid - at(data, "v(xdut.emit)", time),
+        "q2": at(data, "v(xdut.coll)", time) - mid,
+        "qref": at(data, "v(ibias)", time) - at(data, "v(xdut.xcore.refe)", time),
+    }
+
+
+def settled(first, second, what):
+    if abs(second - first) > SETTLED * abs(second):
+        raise MeasureError(f"{what} still moves: {first:.6g} then {second:.6g}")
+    return second
+
+
+def supply_current(data, time):
+    return -at(data, "i(vcc)", time)
+
+
+def measure(data):
+    figures = {}
+
+    # IBIAS OFF
+    off = [collector_emitter(data, time) for time in OFF_READS]
+    figures["vce_off_max_v"] = settled(max(off[0].values()), max(off[1].values()),
+                                       "highest Vce with ibias off")
+
+    # IDLE
+    idle = [supply_current(data, time) for time in IDLE_READS]
+    current = settled(idle[0], idle[1], "idle supply current")
+    time = IDLE_READS[1]
+    on = collector_emitter(data, time)
+    for device, vce in on.items():
+        figures[f"vce_{device}_dc_v"] = vce
+    figures["vce_dc_max_v"] = max(figures["vce_off_max_v"], max(on.values()))
+    figures["idle_current_ma"] = current * 1e3
+    figures["power_mw"] = at(data, "v(vcc)", time) * current * 1e3
+    reference = at(data, "@iref[current]", time)
+    if reference <= 0:
+        raise MeasureError(f"reference current is {reference:.4g} A at {time:.4g} s")
+    # Q1's emitter current through Le, which exceeds Ic1 by Ic1 / beta, about 0.2 percent
+    figures["ic1_over_iref"] = at(data, "l.xdut.xle.l1#branch", time) / reference
+
+    # GAIN
+    try:
+        source = abs(tone_amplitude(data["time"], data["v(source)"], TONE, *GAIN_WINDOW))
+        output = abs(tone_amplitude(data["time"], data["v(rfout)"], TONE, *GAIN_WINDOW))
+    except SpectrumError as error:
+        raise MeasureError(str(error)) from None
+    if source <= 0 or output <= 0:
+        raise MeasureError(f"tone amplitudes {source:.4g} V at the source, {output:.4g} V at rfout")
+    # Transducer gain: half the open-circuit source voltage is the available wave
+    figures["gain_db"] = 20 * math.log10(2 * output / source)
+    return figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = measure(read(folder / "function.dat", COLUMNS))
+    except (DataError, MeasureError) as error:
+        print(f"function: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

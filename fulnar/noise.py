@@ -1,0 +1,156 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+SOURCE_OHMS = 50.0
+FILE = "noise.raw"
+
+
+class MeasureError(Exception):
+    pass
+
+
+# READING
+
+def read_raw(path):
+    """Vectors of a one-point ngspice ASCII raw file, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    fields = {}
+    names = []
+    values = []
+    section = "header"
+    for number, line in enumerate(lines, 1):
+        if section == "header":
+            if line == "Variables:":
+                section = "variables"
+            elif line == "Values:":
+                raise MeasureError(f"{path}: values before variables")
+            elif ":" in line:
+                key, value = line.split(":", 1)
+                fields[key] = value.strip()
+        elif section == "variables":
+            if line == "Values:":
+                section = "values"
+                continue
+            # Names may hold spaces, so split on tabs only.
+            words = line.split("\t")
+            if len(words) != 4 or words[0] != "" or words[1] != str(len(names)):
+                raise MeasureError(f"{path}:{number}: unparsed variable line")
+            names.append(words[2])
+        elif line.strip():
+            words = line.split()
+            if len(values) == 0 and len(words) == 2 and words[0] == "0":
+                words = words[1:]
+            if len(words) != 1:
+                raise MeasureError(f"{path}:{number}: unparsed value line")
+            try:
+                values.append(float(words[0]))
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: unparsed value {words[0]}") from None
+    if section != "values":
+        raise MeasureError(f"{path}: no values")
+    if fields.get("Flags") != "real":
+        raise MeasureError(f"{path}: not a real plot")
+    if fields.get("No. Points") != "1":
+        raise MeasureError(f"{path}: not a single point")
+    if fields.get("No. Variables") != str(len(names)):
+        raise MeasureError(f"{path}: {len(names)} variables where the header has {fields.get('No. Variables')}")
+    if len(values) != len(names):
+        raise MeasureError(f"{path}: {len(values)} values for {len(names)} variables")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: a variable is named twice")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}: a value is not finite")
+    return dict(zip(names, values))
+
+
+# MEASURES
+
+def noise_factor_excess(inoise, source_ohms=SOURCE_OHMS):
+    """F - 1 from the input-referred spot noise of a noiseless source, in V/sqrt(Hz)."""
+    return inoise**2 / (4 * BOLTZMANN * T0 * source_ohms)
+
+
+def noise_figure_db(inoise, source_ohms=SOURCE_OHMS):
+    if not (math.isfinite(inoise) and inoise > 0):
+        raise MeasureError(f"input-referred noise {inoise} is not a positive number")
+    return 10 * math.log10(1 + noise_factor_excess(inoise, source_ohms))
+
+
+def spot(vectors, name):
+    if name not in vectors:
+        raise MeasureError(f"no vector {name}")
+    return vectors[name]
+
+
+def contributions(vectors, source_ohms=SOURCE_OHMS):
+    """Each device's part of F - 1, largest first, as (device, F - 1, share, largest source)."""
+    total = spot(vectors, "onoise_spectrum")
+    excess = noise_factor_excess(spot(vectors, "inoise_spectrum"), source_ohms)
+    if not total > 0:
+        raise MeasureError("output noise is not positive")
+    parts = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    if not parts:
+        raise MeasureError("no device noise: run .noise with one point a summary")
+
+    # A device's sources carry its name and a suffix after an underscore.
+    devices = [name for name in parts if not any(name.startswith(other + "_") for other in parts if other != name)]
+    power = sum(vectors[name] ** 2 for name in devices)
+    if not math.isclose(power, total**2, rel_tol=1e-3):
+        raise MeasureError(f"device noise adds up to {math.sqrt(power):.4g} V/sqrt(Hz), not {total:.4g}")
+
+    rows = []
+    for device in devices:
+        share = vectors[device] ** 2 / total**2
+        sources = {name[len(device) + 1:]: vectors[name] for name in parts if name.startswith(device + "_")}
+        largest = max(sources, key=sources.get) if sources else ""
+        rows.append((device[len("onoise_"):], share * excess, share, largest))
+    rows.sort(key=lambda row: row[1], reverse=True)
+    return rows
+
+
+# COMMAND
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m fulnar.noise")
+    parser.add_argument("--contributions", metavar="FOLDER", nargs="?", const="",
+                        help="list each device's part of F - 1 from FOLDER/noise.raw (default $SIGNOFF_DIR)")
+    parser.add_argument("--top", type=int, default=20, help="devices listed")
+    arguments = parser.parse_args(argv)
+
+    folder = arguments.contributions or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("noise: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        vectors = read_raw(Path(folder) / FILE)
+        inoise = spot(vectors, "inoise_spectrum")
+        nf_db = noise_figure_db(inoise)
+        rows = contributions(vectors) if arguments.contributions is not None else None
+    except MeasureError as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+
+    if rows is None:
+        print(f"nf_db = {nf_db:.4f}")
+        return 0
+    frequency = vectors.get("frequency", float("nan"))
+    print(f"F - 1 of {noise_factor_excess(inoise):.4f} (NF {nf_db:.3f} dB) at {frequency / 1e9:g} GHz")
+    print(f"{'share':>7}  {'F - 1':>8}  {'device':<44}  largest source")
+    for device, excess, share, largest in rows[:arguments.top]:
+        print(f"{100 * share:6.2f}%  {excess:8.5f}  {device:<44}  {largest}")
+    rest = rows[arguments.top:]
+    if rest:
+        print(f"{100 * sum(row[2] for row in rest):6.2f}%  {sum(row[1] for row in rest):8.5f}  {len(rest)} more devices")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

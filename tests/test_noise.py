@@ -1,0 +1,187 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from fulnar import noise
+from fulnar.noise import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "noise.sp"
+PAD = ROOT / "tests" / "cases" / "pad.spice"
+INCLUDE = ".include $ROOT/spice/fulnar.spice"
+
+# Input-referred noise of a 50 ohm source at 290 K, so F - 1 = 1
+UNIT = math.sqrt(4 * 1.380649e-23 * 290 * 50)
+
+
+def write_raw(path, vectors, flags="real"):
+    lines = ["Title: * test", "Date: today", "Plotname: Noise Spectral Density Curves", f"Flags: {flags}",
+             f"No. Variables: {len(vectors)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(vectors)]
+    lines += ["Values:"]
+    for index, value in enumerate(vectors.values()):
+        lines.append(f" 0\t{value!r}" if index == 0 else f"\t{value!r}")
+    path.write_text("\n".join(lines) + "\n\n")
+
+
+def spectrum(excess=2.0, gain=3.0):
+    """Two devices, the second three times the power of the first, in file order as given."""
+    inoise = UNIT * math.sqrt(excess)
+    onoise = inoise * gain
+    return {
+        "frequency": 2.44e9,
+        "inoise_spectrum": inoise,
+        "onoise_r.xdut.r1": onoise / 2,
+        "onoise_r.xdut.r1_thermal": onoise / 2,
+        "onoise_r.xdut.r1_1overf": 0.0,
+        "onoise_n.xdut.nr1": onoise * math.sqrt(3) / 2,
+        "onoise_n.xdut.nr1_body 1/f noise": 0.0,
+        "onoise_n.xdut.nr1_end 1 resistance thermal noise": onoise * math.sqrt(3) / 2,
+        "onoise_spectrum": onoise,
+    }
+
+
+def post(arguments, folder):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "-m", "fulnar.noise"] + arguments, cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def run_pad(folder, temp):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    lines = DECK.read_text().splitlines()
+    assert lines.count(INCLUDE) == 1
+    body = [f".include {PAD}" if line == INCLUDE else line for line in lines]
+    (folder / "run.sp").write_text("\n".join([body[0], f".temp {temp}", ".param vdd=2.0"] + body[1:]) + "\n")
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+
+# NOISE FIGURE
+
+@pytest.mark.parametrize("excess, nf_db", [(1, 3.0103), (3, 6.0206), (0.1, 0.4139)])
+def test_noise_figure(excess, nf_db):
+    assert noise.noise_figure_db(UNIT * math.sqrt(excess)) == pytest.approx(nf_db, abs=1e-4)
+
+
+@pytest.mark.parametrize("inoise", [0.0, -1e-9, math.nan, math.inf])
+def test_noise_figure_refuses_nonsense(inoise):
+    with pytest.raises(MeasureError):
+        noise.noise_figure_db(inoise)
+
+
+# CONTRIBUTIONS
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_contributions_largest_first(tmp_path, reverse):
+    vectors = spectrum()
+    if reverse:
+        vectors = dict(reversed(list(vectors.items())))
+    write_raw(tmp_path / "noise.raw", vectors)
+    rows = noise.contributions(noise.read_raw(tmp_path / "noise.raw"))
+    assert [row[0] for row in rows] == ["n.xdut.nr1", "r.xdut.r1"]
+    assert [row[2] for row in rows] == pytest.approx([0.75, 0.25])
+    assert [row[1] for row in rows] == pytest.approx([1.5, 0.5])
+    assert [row[3] for row in rows] == ["end 1 resistance thermal noise", "thermal"]
+
+
+def test_contributions_must_add_up(tmp_path):
+    vectors = spectrum()
+    vectors["onoise_n.xdut.nr1"] *= 0.5
+    write_raw(tmp_path / "noise.raw", vectors)
+    with pytest.raises(MeasureError):
+        noise.contributions(noise.read_raw(tmp_path / "noise.raw"))
+
+
+def test_contributions_need_device_noise(tmp_path):
+    vectors = {name: value for name, value in spectrum().items() if "xdut" not in name}
+    write_raw(tmp_path / "noise.raw", vectors)
+    with pytest.raises(MeasureError):
+        noise.contributions(noise.read_raw(tmp_path / "noise.raw"))
+
+
+# READING
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        noise.read_raw(tmp_path / "noise.raw")
+
+
+@pytest.mark.parametrize("garble", ["word", "value missing", "variable count", "complex", "nan", "no values"])
+def test_garbled_file_fails(tmp_path, garble):
+    path = tmp_path / "noise.raw"
+    write_raw(path, spectrum(), flags="complex" if garble == "complex" else "real")
+    text = path.read_text()
+    if garble == "word":
+        text = text.replace(f"\t{spectrum()['inoise_spectrum']!r}", "\t1.2e-10V")
+    elif garble == "value missing":
+        text = text.rstrip().rsplit("\n", 1)[0] + "\n"
+    elif garble == "variable count":
+        text = text.replace("No. Variables: 9", "No. Variables: 10")
+    elif garble == "nan":
+        text = text.replace(f"\t{spectrum()['inoise_spectrum']!r}", "\tnan")
+    elif garble == "no values":
+        text = text.split("Values:")[0]
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        noise.read_raw(path)
+
+
+# POST SCRIPT
+
+def test_post_script_prints_noise_figure(tmp_path):
+    write_raw(tmp_path / "noise.raw", spectrum(excess=1))
+    result = post([], tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "nf_db = 3.0103\n"
+
+
+def test_post_script_fails_without_folder():
+    result = post([], None)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_post_script_fails_without_file(tmp_path):
+    result = post([], tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_contribution_list_prints_no_figure(tmp_path):
+    write_raw(tmp_path / "noise.raw", spectrum())
+    result = post(["--contributions", str(tmp_path)], None)
+    assert result.returncode == 0, result.stderr
+    assert " = " not in result.stdout
+    assert "n.xdut.nr1" in result.stdout.splitlines()[2]
+
+
+# DECK ON A KNOWN TWO-PORT
+
+# A matched pad of loss L at temperature T has F = 1 + (L - 1) T / 290 K.
+@pytest.mark.parametrize("temp, nf_db", [(-40, 5.33), (27, 6.13), (85, 6.72)])
+def test_deck_on_pad(tmp_path, temp, nf_db):
+    run_pad(tmp_path, temp)
+    result = post([], tmp_path)
+    assert result.returncode == 0, result.stderr
+    name, value = result.stdout.strip().split(" = ")
+    assert name == "nf_db"
+    assert float(value) == pytest.approx(nf_db, abs=0.01)
+
+
+def test_pad_contributions(tmp_path):
+    run_pad(tmp_path, 27)
+    rows = noise.contributions(noise.read_raw(tmp_path / "noise.raw"))
+    shares = {row[0]: row[2] for row in rows}
+    assert shares["r.xdut.rout"] == pytest.approx(4 / 9, rel=1e-4)
+    assert shares["r.xdut.rshunt"] == pytest.approx(4 / 9, rel=1e-4)
+    assert shares["r.xdut.rin"] == pytest.approx(1 / 9, rel=1e-4)
+    assert shares["r.xdut.rbias"] == 0
+    assert sum(row[1] for row in rows) == pytest.approx(3 * 300.15 / 290, rel=1e-4)

@@ -1,0 +1,226 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from fulnar.spectrum import SpectrumError
+from fulnar.twotone import (
+    COLUMNS, TwoToneError, available_dbm, measure, power_dbm, read_waveforms, vce_peaks)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+PIN_DBM = -35.0
+GAIN_DB = 16.0
+F1, F2 = 2.42e9, 2.46e9
+LOWER, UPPER = 2 * F1 - F2, 2 * F2 - F1
+
+
+def stepped_time(start=199e-9, stop=300.5e-9, seed=2):
+    """Steps of 1.5 to 4 ps that shrink at the peaks of a 40 MHz beat, as the simulator's do."""
+    rng = np.random.default_rng(seed)
+    t = [start]
+    while t[-1] < stop:
+        envelope = abs(math.cos(math.pi * 40e6 * t[-1]))
+        step = 4e-12 - 2e-12 * envelope + rng.uniform(-0.3e-12, 0.3e-12)
+        t.append(t[-1] + min(max(step, 1.5e-12), 4e-12))
+    return np.array(t)
+
+
+def amplitude(dbm):
+    """Peak voltage across 50 ohm for a power."""
+    return math.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
+
+
+def waves(iip3_lower=-4.0, iip3_upper=-4.0, second_window_shift_db=0.0, t=None):
+    """Two-tone waveforms whose IIP3, from each product alone, is known.
+
+    A shift moves both products in the second window so that its IIP3 changes by that much.
+    """
+    if t is None:
+        t = stepped_time()
+    w1, w2, wl, wu = (2 * np.pi * f for f in (F1, F2, LOWER, UPPER))
+    source_amplitude = 2 * amplitude(PIN_DBM)
+    fundamental_dbm = PIN_DBM + GAIN_DB
+    af = amplitude(fundamental_dbm)
+    product = [amplitude(fundamental_dbm - 2 * (iip3 - PIN_DBM)) for iip3 in (iip3_lower, iip3_upper)]
+    scale = np.where(t >= 250e-9, 10 ** (-second_window_shift_db / 10), 1.0)
+    rfout = (af * np.cos(w1 * t + 0.3) + af * np.cos(w2 * t - 1.2)
+             + scale * product[0] * np.cos(wl * t + 2.1) + scale * product[1] * np.cos(wu * t - 0.4)
+             + 0.002 * np.cos(2 * w1 * t))
+    return {
+        "time": t,
+        "source": source_amplitude * (np.cos(w1 * t) + np.cos(w2 * t)),
+        "rfout": rfout,
+        "mid": 0.92 + 0.007 * np.cos(w1 * t + 1.0),
+        "emit": 0.003 - 0.005 * np.cos(w1 * t + 1.0),
+        "coll": 1.96 + 0.09 * np.cos(w1 * t + 1.0) + 0.08 * np.cos(w2 * t + 2.5),
+        "ibias": np.full_like(t, 0.812),
+        "refe": np.full_like(t, 0.003),
+        "ic_q1": 4e-3 + 0.6e-3 * np.cos(w1 * t + 0.5) + 0.45e-3 * np.cos(w2 * t - 0.5),
+    }
+
+
+def write(path, data):
+    names = list(COLUMNS)
+    table = np.column_stack([data[name] for name in names])
+    np.savetxt(path, table, fmt="% .8e", header=" ".join(names), comments=" ")
+
+
+def run_post(folder):
+    env = dict(os.environ)
+    env.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        env["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "-m", "fulnar.twotone"], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=120)
+
+
+# POWERS
+
+def test_source_amplitude_is_available_power():
+    assert available_dbm(2 * math.sqrt(2 * 50 * 10 ** (-35 / 10) * 1e-3)) == pytest.approx(-35, abs=1e-9)
+    assert power_dbm(1.0) == pytest.approx(10.0, abs=1e-9)
+
+
+# IIP3
+
+def test_known_iip3():
+    figures, per_window = measure(waves(-4.0, -4.0))
+    assert figures["iip3_dbm"] == pytest.approx(-4.0, abs=0.05)
+    assert figures["iip3_window1_dbm"] == pytest.approx(-4.0, abs=0.05)
+    assert figures["iip3_window2_dbm"] == pytest.approx(-4.0, abs=0.05)
+    assert per_window[0]["pin_dbm"] == pytest.approx([PIN_DBM, PIN_DBM], abs=0.01)
+
+
+@pytest.mark.parametrize("lower, upper", [(-10.0, -7.0), (-7.0, -10.0)])
+def test_worse_product_is_taken(lower, upper):
+    figures, _ = measure(waves(lower, upper))
+    assert figures["iip3_dbm"] == pytest.approx(-10.0, abs=0.05)
+
+
+@pytest.mark.parametrize("shift, worse", [(0.1, "iip3_window1_dbm"), (-0.1, "iip3_window2_dbm")])
+def test_worse_window_is_taken(shift, worse):
+    figures, _ = measure(waves(second_window_shift_db=shift))
+    assert figures["iip3_window2_dbm"] - figures["iip3_window1_dbm"] == pytest.approx(shift, abs=0.02)
+    assert figures["iip3_dbm"] == figures[worse]
+
+
+@pytest.mark.parametrize("shift", [0.3, -0.3])
+def test_windows_disagree(shift):
+    with pytest.raises(TwoToneError, match="windows"):
+        measure(waves(second_window_shift_db=shift))
+
+
+def test_window_not_whole_periods():
+    with pytest.raises(SpectrumError, match="periods"):
+        measure(waves(), windows=((200e-9, 249.9e-9), (250e-9, 300e-9)))
+
+
+# VCE AND COLLECTOR CURRENT
+
+def test_vce_peaks():
+    # Q1 swings 12 mV about 0.917 V, Q2 163 mV at the beat's peak about 1.04 V
+    figures, _ = measure(waves())
+    assert figures["vce_q1_max_v"] == pytest.approx(0.929, abs=2e-4)
+    assert figures["vce_q2_max_v"] == pytest.approx(1.203, abs=2e-3)
+    assert figures["vce_qref_max_v"] == pytest.approx(0.809, abs=1e-6)
+    assert figures["vce_max_v"] == figures["vce_q2_max_v"]
+
+
+def test_vce_worst_of_qref():
+    data = waves()
+    data["ibias"] = np.full_like(data["time"], 1.5)
+    figures, _ = measure(data)
+    assert figures["vce_max_v"] == pytest.approx(1.497, abs=1e-6)
+    assert figures["vce_max_v"] == figures["vce_qref_max_v"]
+
+
+def test_vce_worst_of_q1():
+    data = waves()
+    data["emit"] = data["emit"] - 0.5
+    figures, _ = measure(data)
+    assert figures["vce_max_v"] == pytest.approx(1.429, abs=2e-4)
+    assert figures["vce_max_v"] == figures["vce_q1_max_v"]
+
+
+def test_vce_ignores_settling():
+    data = waves()
+    data["coll"] = np.where(data["time"] < 200e-9, 3.0, data["coll"])
+    figures, _ = measure(data)
+    assert figures["vce_q2_max_v"] < 1.3
+
+
+def test_vce_needs_settled_data():
+    with pytest.raises(TwoToneError, match="settling"):
+        vce_peaks(waves(t=stepped_time(start=201e-9)))
+
+
+def test_collector_tones():
+    figures, _ = measure(waves())
+    assert figures["ic_tone1_ma"] == pytest.approx(0.6, rel=1e-4)
+    assert figures["ic_tone2_ma"] == pytest.approx(0.45, rel=1e-4)
+
+
+# POST SCRIPT
+
+def test_post_prints_figures(tmp_path):
+    write(tmp_path / "twotone.dat", waves(-8.0, -6.0))
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    assert set(figures) == {
+        "iip3_dbm", "iip3_window1_dbm", "iip3_window2_dbm", "vce_max_v", "vce_q1_max_v",
+        "vce_q2_max_v", "vce_qref_max_v", "ic_tone1_ma", "ic_tone2_ma"}
+    assert figures["iip3_dbm"] == pytest.approx(-8.0, abs=0.05)
+    assert figures["ic_tone1_ma"] == pytest.approx(0.6, rel=1e-3)
+
+
+def test_post_fails_on_disagreeing_windows(tmp_path):
+    write(tmp_path / "twotone.dat", waves(second_window_shift_db=0.3))
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "windows" in result.stderr
+    assert not FIGURE.findall(result.stdout)
+
+
+def test_post_fails_on_missing_file(tmp_path):
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+    assert not FIGURE.findall(result.stdout)
+
+
+def test_post_fails_without_folder():
+    result = run_post(None)
+    assert result.returncode != 0
+    assert not FIGURE.findall(result.stdout)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("twotone_empty.dat", "empty"),
+    ("twotone_header_only.dat", "no data rows"),
+    ("twotone_garbled.dat", "not numeric"),
+    ("twotone_short_row.dat", "fields"),
+    ("twotone_missing_column.dat", "has no column ic_q1"),
+    ("twotone_nan.dat", "NaN"),
+])
+def test_post_fails_on_bad_file(tmp_path, case, message):
+    (tmp_path / "twotone.dat").write_bytes((CASES / case).read_bytes())
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not FIGURE.findall(result.stdout)
+
+
+def test_reader_reads_case():
+    data = read_waveforms(CASES / "twotone_good_rows.dat")
+    assert data["time"] == pytest.approx([1.99e-07, 1.99004e-07, 1.99008e-07])
+    assert data["ic_q1"][1] == pytest.approx(5.2377e-03)
+    assert data["coll"][2] == pytest.approx(1.8196)

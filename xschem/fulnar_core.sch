@@ -1,0 +1,173 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {INPUT DEVICE Q1} -40 -120 0 0 0.4 0.4 {}
+T {Twelve separate Nx=10 instances (120 stripes) at about 33 uA a stripe, the low end of the flat NFmin range. Separate instances, because each draws its own area mismatch.} -40 -80 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1a model=npn13G2 spiceprefix=X Nx=10}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=mid}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=base}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=emit}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q1b model=npn13G2 spiceprefix=X Nx=10}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 lab=mid}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=base}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l7 lab=emit}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q1c model=npn13G2 spiceprefix=X Nx=10}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 lab=mid}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=base}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l11 lab=emit}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l12 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q1d model=npn13G2 spiceprefix=X Nx=10}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l13 lab=mid}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=base}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l15 lab=emit}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l16 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Q1e model=npn13G2 spiceprefix=X Nx=10}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l17 lab=mid}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l18 lab=base}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l19 lab=emit}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l20 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1000 0 0 0 {name=Q1f model=npn13G2 spiceprefix=X Nx=10}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l21 lab=mid}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l22 lab=base}
+C {devices/lab_pin.sym} 1020 30 0 1 {name=l23 lab=emit}
+C {devices/lab_pin.sym} 1020 0 0 1 {name=l24 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q1g model=npn13G2 spiceprefix=X Nx=10}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l25 lab=mid}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l26 lab=base}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l27 lab=emit}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l28 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1400 0 0 0 {name=Q1h model=npn13G2 spiceprefix=X Nx=10}
+C {devices/lab_pin.sym} 1420 -30 0 1 {name=l29 lab=mid}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l30 lab=base}
+C {devices/lab_pin.sym} 1420 30 0 1 {name=l31 lab=emit}
+C {devices/lab_pin.sym} 1420 0 0 1 {name=l32 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1600 0 0 0 {name=Q1i model=npn13G2 spiceprefix=X Nx=10}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=l33 lab=mid}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l34 lab=base}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l35 lab=emit}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=l36 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1800 0 0 0 {name=Q1j model=npn13G2 spiceprefix=X Nx=10}
+C {devices/lab_pin.sym} 1820 -30 0 1 {name=l37 lab=mid}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l38 lab=base}
+C {devices/lab_pin.sym} 1820 30 0 1 {name=l39 lab=emit}
+C {devices/lab_pin.sym} 1820 0 0 1 {name=l40 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2000 0 0 0 {name=Q1k model=npn13G2 spiceprefix=X Nx=10}
+C {devices/lab_pin.sym} 2020 -30 0 1 {name=l41 lab=mid}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l42 lab=base}
+C {devices/lab_pin.sym} 2020 30 0 1 {name=l43 lab=emit}
+C {devices/lab_pin.sym} 2020 0 0 1 {name=l44 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2200 0 0 0 {name=Q1l model=npn13G2 spiceprefix=X Nx=10}
+C {devices/lab_pin.sym} 2220 -30 0 1 {name=l45 lab=mid}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l46 lab=base}
+C {devices/lab_pin.sym} 2220 30 0 1 {name=l47 lab=emit}
+C {devices/lab_pin.sym} 2220 0 0 1 {name=l48 lab=gnd}
+T {CASCODE AND MIRROR} -40 -520 0 0 0.4 0.4 {}
+T {Q2 at 400 uA a stripe, so its small area adds little capacitance at coll} -40 -480 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 0 -400 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=10}
+C {devices/lab_pin.sym} 20 -430 0 1 {name=l49 lab=coll}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l50 lab=vb2}
+C {devices/lab_pin.sym} 20 -370 0 1 {name=l51 lab=mid}
+C {devices/lab_pin.sym} 20 -400 0 1 {name=l52 lab=gnd}
+T {Qref is three Nx=1 instances, N = 120 / 3 = 40} 560 -480 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 600 -400 0 0 {name=Qref_a model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 620 -430 0 1 {name=l53 lab=ibias}
+C {devices/lab_pin.sym} 580 -400 0 0 {name=l54 lab=refb}
+C {devices/lab_pin.sym} 620 -370 0 1 {name=l55 lab=refe}
+C {devices/lab_pin.sym} 620 -400 0 1 {name=l56 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 800 -400 0 0 {name=Qref_b model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 820 -430 0 1 {name=l57 lab=ibias}
+C {devices/lab_pin.sym} 780 -400 0 0 {name=l58 lab=refb}
+C {devices/lab_pin.sym} 820 -370 0 1 {name=l59 lab=refe}
+C {devices/lab_pin.sym} 820 -400 0 1 {name=l60 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1000 -400 0 0 {name=Qref_c model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1020 -430 0 1 {name=l61 lab=ibias}
+C {devices/lab_pin.sym} 980 -400 0 0 {name=l62 lab=refb}
+C {devices/lab_pin.sym} 1020 -370 0 1 {name=l63 lab=refe}
+C {devices/lab_pin.sym} 1020 -400 0 1 {name=l64 lab=gnd}
+T {RESISTORS} -40 -920 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=Rb w=0.5e-6 l=19.2e-6 model=rppd body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} 0 -830 0 0 {name=l65 lab=ibias}
+C {devices/lab_pin.sym} 0 -770 0 0 {name=l66 lab=base}
+T {10 k, base feed noise about 0.02 of F} 20 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 -800 0 0 {name=Rref w=0.5e-6 l=842e-6 model=rppd body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} 300 -830 0 0 {name=l67 lab=ibias}
+C {devices/lab_pin.sym} 300 -770 0 0 {name=l68 lab=refb}
+T {433 k = N Rb + (N+1) (1 + Rb / r_pi1) Vt / Iref, so Ic1 = 40 Iref at tt. The Rb / r_pi1 factor is the feedback of Rb on Q1 base current} 320 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 600 -800 0 0 {name=Rqe w=2e-6 l=4.0e-6 model=rsil body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} 600 -830 0 0 {name=l69 lab=refe}
+C {devices/lab_pin.sym} 600 -770 0 0 {name=l70 lab=gnd}
+T {18 ohm, N times the Le model's series resistance} 620 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 900 -800 0 0 {name=Rtop w=0.5e-6 l=86.1e-6 model=rsil body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} 900 -830 0 0 {name=l71 lab=vcc}
+C {devices/lab_pin.sym} 900 -770 0 0 {name=l72 lab=vb2}
+T {1.2 k over 8.8 k puts vb2 at 0.88 vcc, 0.2 mA} 920 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1200 -800 0 0 {name=Rbot w=0.5e-6 l=639.8e-6 model=rsil body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} 1200 -830 0 0 {name=l73 lab=vb2}
+C {devices/lab_pin.sym} 1200 -770 0 0 {name=l74 lab=gnd}
+C {sg13g2_pr/rppd.sym} 1500 -800 0 0 {name=Rsh w=2e-6 l=2.4e-6 model=rppd body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} 1500 -830 0 0 {name=l75 lab=vcc}
+C {devices/lab_pin.sym} 1500 -770 0 0 {name=l76 lab=coll}
+T {346 ohm, sets about 120 ohm at coll with the coil loss and the load} 1520 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 -800 0 0 {name=Rbl w=0.5e-6 l=194e-6 model=rppd body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} 1800 -830 0 0 {name=l77 lab=mid}
+C {devices/lab_pin.sym} 1800 -770 0 0 {name=l78 lab=gnd}
+T {100 k bleed holds Vce1 near 1.3 V while ibias is off} 1820 -760 0 0 0.2 0.2 {}
+T {CAPACITORS} -40 -1320 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -1200 0 0 {name=Cin model=cap_cmim w=44e-6 l=44e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {devices/lab_pin.sym} 0 -1230 0 0 {name=l79 lab=in}
+C {devices/lab_pin.sym} 0 -1170 0 0 {name=l80 lab=base}
+T {2.9 p DC block, part of the series input resonance} 20 -1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -1200 0 0 {name=Cex model=cap_cmim w=8.5e-6 l=8.5e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {devices/lab_pin.sym} 300 -1230 0 0 {name=l81 lab=base}
+C {devices/lab_pin.sym} 300 -1170 0 0 {name=l82 lab=emit}
+T {0.11 p base to emitter trims the stage's Ropt from 67 to 50 ohm, the Re(Zin) that Le sets} 320 -1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -1200 0 0 {name=Cout model=cap_cmim w=20e-6 l=20e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {devices/lab_pin.sym} 600 -1230 0 0 {name=l83 lab=coll}
+C {devices/lab_pin.sym} 600 -1170 0 0 {name=l84 lab=rfout}
+T {0.6 p in series with the 50 ohm load, gain peak at 2.43 GHz with Lc} 620 -1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -1200 0 0 {name=Cb2 model=cap_cmim w=80e-6 l=80e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {devices/lab_pin.sym} 900 -1230 0 0 {name=l85 lab=vb2}
+C {devices/lab_pin.sym} 900 -1170 0 0 {name=l86 lab=gnd}
+T {9.6 p, 7 ohm at 2.44 GHz} 920 -1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 -1200 0 0 {name=Cref model=cap_cmim w=58e-6 l=58e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {devices/lab_pin.sym} 1200 -1230 0 0 {name=l87 lab=ibias}
+C {devices/lab_pin.sym} 1200 -1170 0 0 {name=l88 lab=gnd}
+T {5 p keeps mirror noise off the Rb feed} 1220 -1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 -1200 0 0 {name=Cdec model=cap_cmim w=80e-6 l=80e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {devices/lab_pin.sym} 1500 -1230 0 0 {name=l89 lab=vcc}
+C {devices/lab_pin.sym} 1500 -1170 0 0 {name=l90 lab=gnd}
+T {9.6 p supply decoupling at the Lc and Rsh return} 1520 -1160 0 0 0.2 0.2 {}
+T {ESTIMATED WIRE LOADS} -40 -1720 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 0 -1600 0 0 {name=Cw_in model=cparasitic C=30f spiceprefix=X}
+C {devices/lab_pin.sym} 0 -1630 0 0 {name=l91 lab=in}
+C {devices/lab_pin.sym} 0 -1570 0 0 {name=l92 lab=gnd}
+T {30 f, pad side of Cin, 150 um of wide Metal5} 20 -1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 -1600 0 0 {name=Cw_base model=cparasitic C=40f spiceprefix=X}
+C {devices/lab_pin.sym} 300 -1630 0 0 {name=l93 lab=base}
+C {devices/lab_pin.sym} 300 -1570 0 0 {name=l94 lab=gnd}
+T {40 f, base rail along twelve Q1} 320 -1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 -1600 0 0 {name=Cw_mid model=cparasitic C=30f spiceprefix=X}
+C {devices/lab_pin.sym} 600 -1630 0 0 {name=l95 lab=mid}
+C {devices/lab_pin.sym} 600 -1570 0 0 {name=l96 lab=gnd}
+T {30 f, collector rail of Q1 to Q2} 620 -1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 -1600 0 0 {name=Cw_coll model=cparasitic C=30f spiceprefix=X}
+C {devices/lab_pin.sym} 900 -1630 0 0 {name=l97 lab=coll}
+C {devices/lab_pin.sym} 900 -1570 0 0 {name=l98 lab=gnd}
+T {30 f, Q2 to Cout, Rsh and the Lc pad} 920 -1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 -1600 0 0 {name=Cw_rfout model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 1200 -1630 0 0 {name=l99 lab=rfout}
+C {devices/lab_pin.sym} 1200 -1570 0 0 {name=l100 lab=gnd}
+T {20 f, Cout to the output pad} 1220 -1560 0 0 0.2 0.2 {}
+T {PORTS} -40 -2020 0 0 0.4 0.4 {}
+C {devices/iopin.sym} 0 -1900 0 0 {name=p1 lab=in}
+C {devices/iopin.sym} 150 -1900 0 0 {name=p2 lab=emit}
+C {devices/iopin.sym} 300 -1900 0 0 {name=p3 lab=coll}
+C {devices/iopin.sym} 450 -1900 0 0 {name=p4 lab=rfout}
+C {devices/iopin.sym} 600 -1900 0 0 {name=p5 lab=vcc}
+C {devices/ipin.sym} 750 -1900 0 0 {name=p6 lab=ibias}
+C {devices/iopin.sym} 900 -1900 0 0 {name=p7 lab=gnd}

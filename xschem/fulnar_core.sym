@@ -1,0 +1,26 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@spiceprefix@name @pinlist @symname"
+template="name=X1 spiceprefix="
+}
+V {}
+S {}
+E {}
+B 4 -100 -120 100 120 {}
+B 5 -102.5 -82.5 -97.5 -77.5 {name=in dir=inout}
+B 5 -102.5 77.5 -97.5 82.5 {name=emit dir=inout}
+B 5 97.5 -82.5 102.5 -77.5 {name=coll dir=inout}
+B 5 97.5 -2.5 102.5 2.5 {name=rfout dir=inout}
+B 5 -2.5 -122.5 2.5 -117.5 {name=vcc dir=inout}
+B 5 -102.5 -2.5 -97.5 2.5 {name=ibias dir=in}
+B 5 -2.5 117.5 2.5 122.5 {name=gnd dir=inout}
+T {in} -95 -85 0 0 0.2 0.2 {}
+T {emit} -95 75 0 0 0.2 0.2 {}
+T {coll} 95 -85 0 1 0.2 0.2 {}
+T {rfout} 95 -5 0 1 0.2 0.2 {}
+T {vcc} 5 -115 0 0 0.2 0.2 {}
+T {ibias} -95 -5 0 0 0.2 0.2 {}
+T {gnd} 5 100 0 0 0.2 0.2 {}
+T {@name} -95 -140 0 0 0.25 0.25 {}
+T {@symname} -95 125 0 0 0.25 0.25 {}
