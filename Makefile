@@ -30,6 +30,9 @@ signoff: netlist
 # BENCHES AT ONE CORNER
 typical: netlist
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@echo
+	@head -n 2 build/signoff/fulnar.sim.function/spec/table.md
+	@for bench in $(BENCHES); do tail -n +3 build/signoff/fulnar.sim.$$bench/spec/table.md; done
 
 # Outside CI: every bench at every corner, for the design notes
 corners: netlist

@@ -25,8 +25,9 @@ Findings
      - A matched, inductively degenerated stage at the first plan's 0.3 S gives
        IIP3 of -17 to -20 dBm at tt and down to -24 dBm at fast_cold.
      - high
-     - Cex, a 0.7 pF base-emitter cap_cmim, brings C_in near 1.6 pF and
-       Gm_s to about 0.07 S.
+     - The plan added a 0.7 pF base-emitter cap_cmim (Cex) to bring C_in near
+       1.6 pF. Finding 11 cut it to 0.11 pF. IIP3 is then -7.7 to -9.1 dBm
+       over the corners, inside the limit.
      - twotone bench, rows iip3 at every corner (signoff configuration
        fulnar)
    * - 2
@@ -47,7 +48,8 @@ Findings
      - At 41 stripes the reactance at the base, Lg loss, the Rb feed and base
        shot noise give NF of 3.5 to 3.6 dB at slow_hot.
      - high
-     - The resize of finding 3, Rb of 10 kohm, Lg below 90 ohm of reactance.
+     - The resize of finding 3, Rb of 10 kohm, Lg of 83 ohm reactance
+       (5.4 nH).
      - noise bench at every corner, and its contribution list at slow_hot
        (design notes)
    * - 5
@@ -97,14 +99,21 @@ Findings
      - Cex adds 10.7 mS to the susceptance of Yopt, so the input stage's Ropt
        cannot reach the 50 ohm that Le sets for Re(Zin).
      - medium
-     - See the design notes. The loss was measured by the sizing bench and the
-       noise bench.
-     - make sizing (stage Ropt and Xopt with and without Cex), noise bench
+     - The case held: with 0.7 pF the stage's Ropt is 15.5 ohm (sizing
+       bench). Cex is now 0.11 pF, which trims the 67 ohm Ropt of twelve
+       Nx=10 instances to 50 ohm, with Le = 0.3 nH for Re(Zin) and
+       Lg = 5.4 nH. We kept twelve instances, since a larger Q1 leaves
+       33 uA a stripe or the current budget, and the small Cex gives the
+       match with no shunt capacitor at rfin.
+     - make sizing (stage Ropt and Xopt at the five corners and against Cex),
+       noise bench
    * - 12
      - With vcc up and ibias off, Q1 is off, Q2 leaks and mid rises towards
        vb2, which puts about 1.76 V across Q1 at fast_hot.
      - high
-     - A 100 kohm rppd bleed (Rbl) from mid to gnd. The function bench reads
-       every HBT's Vce with vcc up and ibias off, after it settles, and
-       vce_dc_max_v takes the higher of that and the biased reading.
+     - The case held: without a bleed Vce1 passes 1.58 V at fast_hot and is
+       still rising after 20 us. A 100 kohm rppd bleed (Rbl) from mid to gnd
+       holds it at 1.26 V. The function bench reads every HBT's Vce with vcc
+       up and ibias off, after it settles, and vce_dc_max_v takes the higher
+       of that and the biased reading.
      - function bench, row vce_dc at every corner (vce_off_max_v)

@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tests import waveforms
+
 from fulnar.spectrum import SpectrumError
 from fulnar.twotone import (
     COLUMNS, TwoToneError, available_dbm, measure, power_dbm, read_waveforms, vce_peaks)
@@ -23,14 +25,7 @@ LOWER, UPPER = 2 * F1 - F2, 2 * F2 - F1
 
 
 def stepped_time(start=199e-9, stop=300.5e-9, seed=2):
-    """Steps of 1.5 to 4 ps that shrink at the peaks of a 40 MHz beat, as the simulator's do."""
-    rng = np.random.default_rng(seed)
-    t = [start]
-    while t[-1] < stop:
-        envelope = abs(math.cos(math.pi * 40e6 * t[-1]))
-        step = 4e-12 - 2e-12 * envelope + rng.uniform(-0.3e-12, 0.3e-12)
-        t.append(t[-1] + min(max(step, 1.5e-12), 4e-12))
-    return np.array(t)
+    return waveforms.stepped_time(start, stop, seed)
 
 
 def amplitude(dbm):
