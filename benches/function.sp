@@ -24,6 +24,16 @@ shell rm -f function.dat
 tran 100p 700n 0 25p uic
 set wr_singlescale
 set wr_vecnames
-wrdata function.dat v(source) v(rfout) v(vcc) i(vcc) @iref[current] v(ibias) v(xdut.emit) v(xdut.coll) v(xdut.xcore.mid) v(xdut.xcore.refe) l.xdut.xle.l1#branch
+
+* WAVEFORMS
+let supply = -i(vcc)
+let reference = @iref[current]
+let mid = v(xdut.xcore.mid)
+let emit = v(xdut.emit)
+let coll = v(xdut.coll)
+let ibias = v(ibias)
+let refe = v(xdut.xcore.refe)
+let emitter_current = l.xdut.xle.l1#branch
+wrdata function.dat v(source) v(rfout) v(vcc) supply reference mid emit coll ibias refe emitter_current
 .endc
 .end

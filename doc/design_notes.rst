@@ -257,6 +257,12 @@ function bench's extra figures come from its post script output in that run.
      - 40.2
      - 40.7
 
+At fast_cold, the corner with the most gain, the two-tone waveforms of that run
+show coll swinging from 1.71 to 2.40 V, Q2's Vce from 0.77 to 1.42 V (its
+base-collector junction then forward by 0.14 V at the trough), mid moving by
+45 mV and Q1's collector current from 1.9 to 7.3 mA around its 4.4 mA bias.
+Q1's Vce stays between 0.94 and 0.99 V and Qref's at 0.84 V.
+
 The power row's 20 mismatch samples at tt lie from 8.30 to 8.96 mW (same run).
 mu min sits at 1.0001 to 1.0002 at every corner. It is reached at 0.1 GHz, where
 the AC-coupled output reflects almost fully, and is no sign of instability.
@@ -300,16 +306,18 @@ Design failures
 Cex broke the noise match
    The plan's 0.7 pF Cex, added for IIP3, moves the stage's Ropt from 67 to
    15.5 ohm while Le sets Re(Zin) to 50 ohm, so noise and power match no longer
-   coincide (0.17 dB lost at tt, 0.29 dB at slow_hot, sizing bench). We cut Cex
+   coincide (0.17 dB lost at tt, 0.29 dB at slow_hot, make sizing). We cut Cex
    to 0.11 pF, which trims Ropt to 50 ohm, and resized Le (0.5 to 0.3 nH), Lg
    (4.3 to 5.4 nH) and Rqe. NF fell from 1.27 to 1.20 dB at tt and from 1.87 to
-   1.66 dB at slow_hot. IIP3 fell from -4.1 to -8.9 dBm at fast_cold (twotone
+   1.66 dB at slow_hot (noise bench, signoff sim at those corners, before and
+   after). IIP3 fell from -4.1 to -8.9 dBm at fast_cold (twotone
    bench, signoff sim at fast_cold), still 3 dB inside the limit. S21 rose by
    about 4 dB and the two-tone Vce peak to 1.42 V at fast_cold.
 
 Mirror ratio low
    With Rref = N Rb + (N+1) Vt / Iref the first cut gave Ic1 / Iref = 38.7 at
-   tt and 36.4 at slow_hot. The formula assumes that Q1's base sits at the
+   tt and 36.4 at slow_hot (scratch operating-point runs of the schematic,
+   outside the benches). The formula assumes that Q1's base sits at the
    voltage the mirror sets, but Rb (10 kohm) is about twice r_pi of Q1, so the
    base current's drop across Rb feeds back on Vbe and cuts the correction by
    1 + Rb / r_pi1. We raised Rref to 433 kohm, which puts the ratio at 40.0 at
@@ -318,7 +326,8 @@ Mirror ratio low
 
 Output tank tuned low, input tuned high
    With Lc = 6 nH and Cout = 0.87 pF, S21 peaked at 2.18 GHz, and with
-   Lg = 4 nH S11 was best at 2.52 GHz. Cout was cut to 0.6 pF, which put the
+   Lg = 4 nH S11 was best at 2.52 GHz (scratch .sp sweeps of the schematic
+   from 1.5 to 3.5 GHz, outside the benches). Cout was cut to 0.6 pF, which put the
    S21 peak at 2.43 GHz, and Lg retuned.
 
 ibias-off state still moving

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from fulnar.devices import collector_emitter
 from fulnar.spectrum import SpectrumError, tone_amplitude
 from fulnar.wrdata import DataError, read
 
@@ -18,29 +19,27 @@ TONE = 2.44e9
 # Two reads of a settled state agree within this share
 SETTLED = 0.005
 
-COLUMNS = ["time", "v(source)", "v(rfout)", "v(vcc)", "i(vcc)", "@iref[current]", "v(ibias)",
-           "v(xdut.emit)", "v(xdut.coll)", "v(xdut.xcore.mid)", "v(xdut.xcore.refe)",
-           "l.xdut.xle.l1#branch"]
+COLUMNS = ["time", "v(source)", "v(rfout)", "v(vcc)", "supply", "reference", "mid", "emit", "coll",
+           "ibias", "refe", "emitter_current"]
 
 
 class MeasureError(ValueError):
     pass
 
 
-def at(data, name, time):
+def interpolate(data, values, time):
     t = data["time"]
     if not t[0] <= time <= t[-1]:
         raise MeasureError(f"{time:.4g} s is outside the run, which ends at {t[-1]:.4g} s")
-    return float(np.interp(time, t, data[name]))
+    return float(np.interp(time, t, values))
 
 
-def collector_emitter(data, time):
-    mid = at(data, "v(xdut.xcore.mid)", time)
-    return {
-        "q1": mid - at(data, "v(xdut.emit)", time),
-        "q2": at(data, "v(xdut.coll)", time) - mid,
-        "qref": at(data, "v(ibias)", time) - at(data, "v(xdut.xcore.refe)", time),
-    }
+def at(data, name, time):
+    return interpolate(data, data[name], time)
+
+
+def vce_at(data, time):
+    return {device: interpolate(data, vce, time) for device, vce in collector_emitter(data).items()}
 
 
 def settled(first, second, what):
@@ -49,33 +48,29 @@ def settled(first, second, what):
     return second
 
 
-def supply_current(data, time):
-    return -at(data, "i(vcc)", time)
-
-
 def measure(data):
     figures = {}
 
     # IBIAS OFF
-    off = [collector_emitter(data, time) for time in OFF_READS]
+    off = [vce_at(data, time) for time in OFF_READS]
     figures["vce_off_max_v"] = settled(max(off[0].values()), max(off[1].values()),
                                        "highest Vce with ibias off")
 
     # IDLE
-    idle = [supply_current(data, time) for time in IDLE_READS]
+    idle = [at(data, "supply", time) for time in IDLE_READS]
     current = settled(idle[0], idle[1], "idle supply current")
     time = IDLE_READS[1]
-    on = collector_emitter(data, time)
+    on = vce_at(data, time)
     for device, vce in on.items():
         figures[f"vce_{device}_dc_v"] = vce
     figures["vce_dc_max_v"] = max(figures["vce_off_max_v"], max(on.values()))
     figures["idle_current_ma"] = current * 1e3
     figures["power_mw"] = at(data, "v(vcc)", time) * current * 1e3
-    reference = at(data, "@iref[current]", time)
+    reference = at(data, "reference", time)
     if reference <= 0:
         raise MeasureError(f"reference current is {reference:.4g} A at {time:.4g} s")
     # Q1's emitter current through Le, which exceeds Ic1 by Ic1 / beta, about 0.2 percent
-    figures["ic1_over_iref"] = at(data, "l.xdut.xle.l1#branch", time) / reference
+    figures["ic1_over_iref"] = at(data, "emitter_current", time) / reference
 
     # GAIN
     try:

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from fulnar.devices import collector_emitter
 from fulnar.spectrum import SpectrumError, tone_amplitude
 from fulnar.wrdata import DataError, read
 
@@ -77,11 +78,7 @@ def vce_peaks(waves, settle=SETTLE):
     if t[0] > settle:
         raise TwoToneError(f"data start at {t[0]:.6g} s, after the end of settling at {settle:.6g} s")
     after = t >= settle
-    vce = {
-        "q1": waves["mid"] - waves["emit"],
-        "q2": waves["coll"] - waves["mid"],
-        "qref": waves["ibias"] - waves["refe"],
-    }
+    vce = collector_emitter(waves)
     return {name: float(v[after].max()) for name, v in vce.items()}
 
 

@@ -23,14 +23,14 @@ def bench_data(source=0.02, output=0.04, q1=0.9, q2=1.0, qref=0.8, q1_off=1.1, d
         "v(source)": np.where(tone_on, source * np.sin(tone), 0.0),
         "v(rfout)": np.where(tone_on, output * np.sin(tone + 1.0), 0.0),
         "v(vcc)": np.full_like(t, 2.0),
-        "i(vcc)": -4e-3 * (1 + drift * (t - first) / (second - first)),
-        "@iref[current]": np.where(off, 0.0, 100e-6),
-        "v(ibias)": np.full_like(t, 0.81 + qref - 0.8),
-        "v(xdut.emit)": np.zeros_like(t),
-        "v(xdut.coll)": mid + q2,
-        "v(xdut.xcore.mid)": mid,
-        "v(xdut.xcore.refe)": np.full_like(t, 0.01),
-        "l.xdut.xle.l1#branch": np.full_like(t, 4e-3),
+        "supply": 4e-3 * (1 + drift * (t - first) / (second - first)),
+        "reference": np.where(off, 0.0, 100e-6),
+        "ibias": np.full_like(t, 0.81 + qref - 0.8),
+        "emit": np.zeros_like(t),
+        "coll": mid + q2,
+        "mid": mid,
+        "refe": np.full_like(t, 0.01),
+        "emitter_current": np.full_like(t, 4e-3),
     }
     return data
 
