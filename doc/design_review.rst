@@ -27,8 +27,8 @@ Findings
      - high
      - The plan added a 0.7 pF base-emitter cap_cmim (Cex) to bring C_in near
        1.6 pF. Finding 11 cut it to 0.11 pF. IIP3 is then -7.7 to -9.1 dBm
-       on the schematic (signoff run of fulnar, five corners)
-       over the corners, inside the limit.
+       over the corners, inside the limit (schematic, signoff run of
+       fulnar).
      - twotone bench, rows iip3 at every corner (signoff configuration
        fulnar)
    * - 2
