@@ -6,7 +6,7 @@ xlg rfin in coil l=5.4n
 
 * EMITTER DEGENERATION
 * gm Le / C_in = 50 ohm, which the stage's Ropt equals
-xle emit gnd coil l=0.3n
+xle emit gnd coil l=0.33n
 
 * OUTPUT TANK
 * resonates with coll capacitance and the series Cout

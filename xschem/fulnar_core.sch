@@ -98,21 +98,39 @@ C {sg13g2_pr/rppd.sym} 300 -800 0 0 {name=Rref w=0.5e-6 l=842e-6 model=rppd body
 C {devices/lab_pin.sym} 300 -830 0 0 {name=l67 lab=ibias}
 C {devices/lab_pin.sym} 300 -770 0 0 {name=l68 lab=refb}
 T {433 k = N Rb + (N+1) (1 + Rb / r_pi1) Vt / Iref, so Ic1 = 40 Iref at tt. The Rb / r_pi1 factor is the feedback of Rb on Q1 base current} 320 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 600 -800 0 0 {name=Rqe w=2e-6 l=4.0e-6 model=rsil body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {sg13g2_pr/rsil.sym} 600 -800 0 0 {name=Rqe w=2e-6 l=4.6e-6 model=rsil body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 600 -830 0 0 {name=l69 lab=refe}
 C {devices/lab_pin.sym} 600 -770 0 0 {name=l70 lab=gnd}
-T {18 ohm, N times the Le model's series resistance} 620 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 900 -800 0 0 {name=Rtop w=0.5e-6 l=86.1e-6 model=rsil body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+T {20 ohm, N times the Le model's series resistance} 620 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 900 -800 0 0 {name=Rtop w=0.5e-6 l=90e-6 model=rsil body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 900 -830 0 0 {name=l71 lab=vcc}
 C {devices/lab_pin.sym} 900 -770 0 0 {name=l72 lab=vb2}
-T {1.2 k over 8.8 k puts vb2 at 0.88 vcc, 0.2 mA} 920 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1200 -800 0 0 {name=Rbot w=0.5e-6 l=639.8e-6 model=rsil body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
-C {devices/lab_pin.sym} 1200 -830 0 0 {name=l73 lab=vb2}
-C {devices/lab_pin.sym} 1200 -770 0 0 {name=l74 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1500 -800 0 0 {name=Rsh w=2e-6 l=2.4e-6 model=rppd body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+T {Eight equal 1.23 k units, one over seven, put vb2 at 0.875 vcc with 0.2 mA. Equal units keep the ratio through process and temperature} 920 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 900 -1000 0 0 {name=Rbot_a w=0.5e-6 l=90e-6 model=rsil body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} 900 -1030 0 0 {name=lb0t lab=vb2}
+C {devices/lab_pin.sym} 900 -970 0 0 {name=lb0b lab=div1}
+C {sg13g2_pr/rsil.sym} 1050 -1000 0 0 {name=Rbot_b w=0.5e-6 l=90e-6 model=rsil body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} 1050 -1030 0 0 {name=lb1t lab=div1}
+C {devices/lab_pin.sym} 1050 -970 0 0 {name=lb1b lab=div2}
+C {sg13g2_pr/rsil.sym} 1200 -1000 0 0 {name=Rbot_c w=0.5e-6 l=90e-6 model=rsil body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} 1200 -1030 0 0 {name=lb2t lab=div2}
+C {devices/lab_pin.sym} 1200 -970 0 0 {name=lb2b lab=div3}
+C {sg13g2_pr/rsil.sym} 1350 -1000 0 0 {name=Rbot_d w=0.5e-6 l=90e-6 model=rsil body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} 1350 -1030 0 0 {name=lb3t lab=div3}
+C {devices/lab_pin.sym} 1350 -970 0 0 {name=lb3b lab=div4}
+C {sg13g2_pr/rsil.sym} 1500 -1000 0 0 {name=Rbot_e w=0.5e-6 l=90e-6 model=rsil body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} 1500 -1030 0 0 {name=lb4t lab=div4}
+C {devices/lab_pin.sym} 1500 -970 0 0 {name=lb4b lab=div5}
+C {sg13g2_pr/rsil.sym} 1650 -1000 0 0 {name=Rbot_f w=0.5e-6 l=90e-6 model=rsil body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} 1650 -1030 0 0 {name=lb5t lab=div5}
+C {devices/lab_pin.sym} 1650 -970 0 0 {name=lb5b lab=div6}
+C {sg13g2_pr/rsil.sym} 1800 -1000 0 0 {name=Rbot_g w=0.5e-6 l=90e-6 model=rsil body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} 1800 -1030 0 0 {name=lb6t lab=div6}
+C {devices/lab_pin.sym} 1800 -970 0 0 {name=lb6b lab=gnd}
+C {sg13g2_pr/rppd.sym} 1500 -800 0 0 {name=Rsh w=2e-6 l=1.6e-6 model=rppd body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 1500 -830 0 0 {name=l75 lab=vcc}
 C {devices/lab_pin.sym} 1500 -770 0 0 {name=l76 lab=coll}
-T {346 ohm, sets about 120 ohm at coll with the coil loss and the load} 1520 -760 0 0 0.2 0.2 {}
+T {242 ohm with the coil loss gives about 190 ohm at coll, which the series Cout and Lc match to 50 ohm at every corner} 1520 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 -800 0 0 {name=Rbl w=0.5e-6 l=194e-6 model=rppd body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 1800 -830 0 0 {name=l77 lab=mid}
 C {devices/lab_pin.sym} 1800 -770 0 0 {name=l78 lab=gnd}
@@ -126,10 +144,10 @@ C {sg13g2_pr/cap_cmim.sym} 300 -1200 0 0 {name=Cex model=cap_cmim w=8.5e-6 l=8.5
 C {devices/lab_pin.sym} 300 -1230 0 0 {name=l81 lab=base}
 C {devices/lab_pin.sym} 300 -1170 0 0 {name=l82 lab=emit}
 T {0.11 p base to emitter trims the stage's Ropt from 67 to 50 ohm, the Re(Zin) that Le sets} 320 -1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -1200 0 0 {name=Cout model=cap_cmim w=20e-6 l=20e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {sg13g2_pr/cap_cmim.sym} 600 -1200 0 0 {name=Cout model=cap_cmim w=24e-6 l=24e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 600 -1230 0 0 {name=l83 lab=coll}
 C {devices/lab_pin.sym} 600 -1170 0 0 {name=l84 lab=rfout}
-T {0.6 p in series with the 50 ohm load, gain peak at 2.43 GHz with Lc} 620 -1160 0 0 0.2 0.2 {}
+T {0.86 p in series with the 50 ohm load, the series arm of the output L match} 620 -1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 -1200 0 0 {name=Cb2 model=cap_cmim w=80e-6 l=80e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 900 -1230 0 0 {name=l85 lab=vb2}
 C {devices/lab_pin.sym} 900 -1170 0 0 {name=l86 lab=gnd}
