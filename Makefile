@@ -6,7 +6,7 @@ BENCHES := function sparam noise twotone
 CELLS := fulnar_core coil
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist test pytest signoff typical corners crossings mismatch sizing clean
+.PHONY: all netlist layout picture test pytest signoff typical corners crossings mismatch sizing clean
 
 all: netlist
 
@@ -17,13 +17,34 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh
 	@mkdir -p $(@D)
 	xschem/netlist.sh $* $@
 
+# LAYOUT OF THE CORE
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/layout/fulnar_core.gds
+
+layout: $(LAYOUT)
+
+# The transistors come from the kit's PCell, the rest from Magic; Magic leaves EXTBlock off the rppd resistors
+$(LAYOUT): layout/fulnar_core.tcl layout/npn13g2.py layout/extblock.py
+	@mkdir -p $(@D)
+	rm -f $@ $(@D)/*.mag
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$(@D) -r layout/npn13g2.py
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/fulnar_core.tcl > magic.log 2>&1 < /dev/null \
+	  || { tail -n 20 magic.log; exit 1; }
+	@! grep -i '^Error' $(@D)/magic.log && grep -q 'Generating output for cell fulnar_core' $(@D)/magic.log \
+	  || { echo "Magic failed or wrote no fulnar_core; see $(@D)/magic.log"; exit 1; }
+	klayout -zz -rd gds=$@ -r layout/extblock.py
+
+picture: $(LAYOUT)
+	klayout -zz -rd gds=$(LAYOUT) -rd png=doc/fulnar_core_layout.png -r layout/picture.py
+
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
 pytest: netlist
 	$(PYTHON) -m pytest -q
 
-signoff: netlist
+signoff: netlist layout
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status

@@ -160,27 +160,6 @@ C {sg13g2_pr/cap_cmim.sym} 1500 -1200 0 0 {name=Cdec model=cap_cmim w=80e-6 l=80
 C {devices/lab_pin.sym} 1500 -1230 0 0 {name=l89 lab=vcc}
 C {devices/lab_pin.sym} 1500 -1170 0 0 {name=l90 lab=gnd}
 T {9.6 p supply decoupling at the Lc and Rsh return} 1520 -1160 0 0 0.2 0.2 {}
-T {ESTIMATED WIRE LOADS} -40 -1720 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 -1600 0 0 {name=Cw_in model=cparasitic C=30f spiceprefix=X}
-C {devices/lab_pin.sym} 0 -1630 0 0 {name=l91 lab=in}
-C {devices/lab_pin.sym} 0 -1570 0 0 {name=l92 lab=gnd}
-T {30 f, pad side of Cin, 150 um of wide Metal5} 20 -1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 -1600 0 0 {name=Cw_base model=cparasitic C=40f spiceprefix=X}
-C {devices/lab_pin.sym} 300 -1630 0 0 {name=l93 lab=base}
-C {devices/lab_pin.sym} 300 -1570 0 0 {name=l94 lab=gnd}
-T {40 f, base rail along twelve Q1} 320 -1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 -1600 0 0 {name=Cw_mid model=cparasitic C=30f spiceprefix=X}
-C {devices/lab_pin.sym} 600 -1630 0 0 {name=l95 lab=mid}
-C {devices/lab_pin.sym} 600 -1570 0 0 {name=l96 lab=gnd}
-T {30 f, collector rail of Q1 to Q2} 620 -1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 -1600 0 0 {name=Cw_coll model=cparasitic C=30f spiceprefix=X}
-C {devices/lab_pin.sym} 900 -1630 0 0 {name=l97 lab=coll}
-C {devices/lab_pin.sym} 900 -1570 0 0 {name=l98 lab=gnd}
-T {30 f, Q2 to Cout, Rsh and the Lc pad} 920 -1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 -1600 0 0 {name=Cw_rfout model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -1630 0 0 {name=l99 lab=rfout}
-C {devices/lab_pin.sym} 1200 -1570 0 0 {name=l100 lab=gnd}
-T {20 f, Cout to the output pad} 1220 -1560 0 0 0.2 0.2 {}
 T {PORTS} -40 -2020 0 0 0.4 0.4 {}
 C {devices/iopin.sym} 0 -1900 0 0 {name=p1 lab=in}
 C {devices/iopin.sym} 150 -1900 0 0 {name=p2 lab=emit}
