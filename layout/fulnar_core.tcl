@@ -225,7 +225,7 @@ set top -20.0
 set length [expr {842.0 / 16}]
 lassign [meander rppd Rref 5 [expr {$top - $length - 0.86}] 0.5 $length 16 2.0] y1 y2
 lassign [resistor rppd Rb 37 [expr {$top - 19.2 - 0.86}] 0.5 19.2] x1 rb_bottom x2 y2
-lassign [resistor rsil Rqe 0 [expr {$top - 4.6 - 0.7}] 2 4.6] x1 rqe_bottom x2 y2
+lassign [resistor rsil Rqe 0 [expr {$top - 5.2 - 0.7}] 2 5.2] x1 rqe_bottom x2 y2
 
 # ibias: Metal2 down the left side, then a Metal3 bus over the resistor tops to the left edge
 rect metal2 -8 -17 -6.5 3.0
@@ -277,7 +277,7 @@ top_bar $x1 $y1 $x2 $y2 22 2 s [expr {$y1 - 3}]
 rect metal6 138 -90 153 [expr {$y1 - 3}]
 
 # Cex: top plate base from the Cin bar, bottom plate emit from a Metal3 drop between Q1g and Q1h
-lassign [device cap_cmim Cex 178 -27.5 w 8.5 l 8.5] x1 y1 x2 y2
+lassign [device cap_cmim Cex 184 -24.0 w 5 l 5] x1 y1 x2 y2
 stack 172.5 -16 176.5 -14 5 6
 rect metal6 172.5 -22.5 [expr {$x1 + 2}] -14
 rect metal3 185 -17 188.5 -3

@@ -98,10 +98,10 @@ C {sg13g2_pr/rppd.sym} 300 -800 0 0 {name=Rref w=0.5e-6 l=842e-6 model=rppd body
 C {devices/lab_pin.sym} 300 -830 0 0 {name=l67 lab=ibias}
 C {devices/lab_pin.sym} 300 -770 0 0 {name=l68 lab=refb}
 T {433 k = N Rb + (N+1) (1 + Rb / r_pi1) Vt / Iref, so Ic1 = 40 Iref at tt. The Rb / r_pi1 factor is the feedback of Rb on Q1 base current} 320 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 600 -800 0 0 {name=Rqe w=2e-6 l=4.6e-6 model=rsil body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {sg13g2_pr/rsil.sym} 600 -800 0 0 {name=Rqe w=2e-6 l=5.2e-6 model=rsil body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 600 -830 0 0 {name=l69 lab=refe}
 C {devices/lab_pin.sym} 600 -770 0 0 {name=l70 lab=gnd}
-T {20 ohm, N times the Le model's series resistance} 620 -760 0 0 0.2 0.2 {}
+T {22.5 ohm, N times the Le model's series resistance} 620 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 900 -800 0 0 {name=Rtop w=0.5e-6 l=90e-6 model=rsil body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 900 -830 0 0 {name=l71 lab=vcc}
 C {devices/lab_pin.sym} 900 -770 0 0 {name=l72 lab=vb2}
@@ -140,10 +140,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 -1200 0 0 {name=Cin model=cap_cmim w=44e-6 l=44e-6 
 C {devices/lab_pin.sym} 0 -1230 0 0 {name=l79 lab=in}
 C {devices/lab_pin.sym} 0 -1170 0 0 {name=l80 lab=base}
 T {2.9 p DC block, part of the series input resonance} 20 -1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -1200 0 0 {name=Cex model=cap_cmim w=8.5e-6 l=8.5e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {sg13g2_pr/cap_cmim.sym} 300 -1200 0 0 {name=Cex model=cap_cmim w=5e-6 l=5e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 300 -1230 0 0 {name=l81 lab=base}
 C {devices/lab_pin.sym} 300 -1170 0 0 {name=l82 lab=emit}
-T {0.11 p base to emitter trims the stage's Ropt from 67 to 50 ohm, the Re(Zin) that Le sets} 320 -1160 0 0 0.2 0.2 {}
+T {40 f base to emitter. With the drawn rails' 77 f between base and emit it trims the stage's Ropt from 67 to 50 ohm, the Re(Zin) that Le sets} 320 -1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -1200 0 0 {name=Cout model=cap_cmim w=24e-6 l=24e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 600 -1230 0 0 {name=l83 lab=coll}
 C {devices/lab_pin.sym} 600 -1170 0 0 {name=l84 lab=rfout}
