@@ -6,7 +6,7 @@ BENCHES := function sparam noise twotone
 CELLS := fulnar_core coil
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout picture test pytest signoff typical corners crossings mismatch sizing clean
+.PHONY: all netlist layout picture rules test pytest signoff typical corners crossings mismatch sizing clean
 
 all: netlist
 
@@ -39,10 +39,14 @@ picture: $(LAYOUT)
 	klayout -zz -rd gds=$(LAYOUT) -rd png=doc/fulnar_core_layout.png -r layout/picture.py
 
 # TESTS AND SIGN-OFF
-test: pytest signoff
+test: pytest rules signoff
 
 pytest: netlist
 	$(PYTHON) -m pytest -q
+
+# Latch-up ties and wide-line space, measured by the project's own script
+rules: $(LAYOUT)
+	$(PYTHON) -m fulnar.rules $(LAYOUT) --top fulnar_core --strict
 
 signoff: netlist layout
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
@@ -50,14 +54,14 @@ signoff: netlist layout
 	done; exit $$status
 
 # BENCHES AT ONE CORNER
-typical: netlist
+typical: netlist layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 	@echo
 	@head -n 2 build/signoff/fulnar.sim.function/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/fulnar.sim.$$bench/spec/table.md; done
 
 # Outside CI: every bench at every corner, for the design notes
-corners: netlist
+corners: netlist layout
 	@for corner in slow_cold slow_hot fast_cold fast_hot; do \
 	  for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
 	done
@@ -65,7 +69,7 @@ corners: netlist
 # Outside CI: every bench at the crossings of process, passives and supply
 CROSSINGS := fast_hot_low slow_hot_high hbt_slow_passive_fast_cold hbt_slow_passive_fast_hot \
   hbt_fast_passive_slow_cold hbt_fast_passive_slow_hot
-crossings: netlist
+crossings: netlist layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(BENCHES); do echo $$corner $$bench; done; done | \
 	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim benches/crossings.toml $$1 --corner $$0 --samples 0 \
@@ -73,7 +77,7 @@ crossings: netlist
 	@for corner in $(CROSSINGS); do for bench in $(BENCHES); do head -n 1 build/crossings/$$corner.$$bench.txt; done; done
 
 # Outside CI: 200 fixed-seed mismatch samples of the function bench at tt
-mismatch: netlist
+mismatch: netlist layout
 	@mkdir -p build/mismatch
 	signoff sim $(CONFIG) function --corner tt --samples 200 -j $(JOBS) --out build/mismatch/function | tee build/mismatch/function.txt
 
