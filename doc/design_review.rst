@@ -5,7 +5,9 @@ The plan was reviewed before any design work, by hand calculation from the
 kit's model cards and the specification, with no circuit simulation except one
 ngspice run on the resistor noise temperature (finding 9). Every finding below
 was accepted and the plan carries its fix. A second reading of the plan found
-two more cases (11 and 12), which were then checked by simulation here.
+two more cases (11 and 12), which were then checked by simulation here. A
+review of the first landing, with the schematic's corner runs in hand, found
+cases 13 to 18.
 
 No limit was eased for any fix.
 
@@ -118,3 +120,58 @@ Findings
        up and ibias off, after it settles, and vce_dc_max_v takes the higher
        of that and the biased reading.
      - function bench, row vce_dc at every corner (vce_off_max_v)
+   * - 13
+     - S22 is -7.7 dB at fast_cold and fast_hot (-10.5 dB at tt), so the
+       output is not matched to 50 ohm at the fast corners. Zout at 2.44 GHz
+       was 36 - j35 ohm there.
+     - medium
+     - Rsh cut from 346 to 242 ohm, which lowers the Q of the output L match
+       so that the MIM corners move it less, and Cout raised from 0.6 to
+       0.86 pF. S22 is now at most -15 dB over 2.40 to 2.48 GHz at every
+       corner. S21 fell by about 1 dB.
+     - row s22 of signoff configuration fulnar (project row, at most -10 dB
+       over the band, every corner)
+   * - 14
+     - The function bench's 10 ns vcc ramp puts 1.87 to 2.01 V across Q2 for
+       6.5 to 9 ns at fast_hot, slow_cold and slow_hot. Cb2 holds vb2 low
+       through the divider's 1.1 kohm, so Q2 is off with mid at ground.
+     - low
+     - The ramp now takes 100 ns, which a real supply does not beat, and Q2
+       then peaks at 1.18 V. The off phase grew by 100 ns so that the
+       ibias-off state still settles at slow_hot.
+     - function bench; scratch runs of its deck at the three corners with
+       both ramps (design notes)
+   * - 15
+     - At 85 C the HBT self-heating network logs "The temperature limiting
+       function received NaN" while sparam, noise and twotone find their
+       operating point, which could leave them at a wrong bias.
+     - low
+     - None needed. The operating point of the noise deck equals the settled
+       power-up transient of the function bench within 0.1 mV on mid, ibias
+       and coll at slow_hot and fast_hot.
+     - scratch .op runs of the noise deck against the function bench at both
+       85 C corners (design notes)
+   * - 16
+     - The two-tone bench reads Q1's collector current from twelve device
+       names, and an extracted netlist keeps no name for HBTs that share all
+       their nets, so the figure would be lost under the layout.
+     - medium
+     - The bench reads Q2's collector current, which carries Q1's, from the
+       one cascode device, whose name extraction keeps. A missing vector is
+       an ngspice error, which voids the run.
+     - twotone bench on the extracted core (signoff configuration fulnar)
+   * - 17
+     - Rollett K above 1 alone does not prove unconditional stability, which
+       needs |Delta| below 1 as well.
+     - medium
+     - The sparam bench prints the largest |Delta| from 0.1 to 10 GHz.
+     - row delta of signoff configuration fulnar (project row, below 1 at
+       every corner); tests/test_sparam.py
+   * - 18
+     - A corner crossing (fast and hot at 1.9 V, slow and hot at 2.1 V,
+       HBTs against passives in both directions at both temperature ends)
+       could be worse than every configured corner.
+     - medium
+     - None needed. Every row holds at the six crossings with the same
+       margins as at the configured corners.
+     - make crossings (design notes)
