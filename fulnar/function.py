@@ -12,11 +12,12 @@ from fulnar.wrdata import DataError, read
 # TIMES OF THE FUNCTION BENCH
 # vcc is up at 10 ns, the reference ramps from 200 to 210 ns, the tone starts at 600 ns
 OFF_READS = (150e-9, 200e-9)
-IDLE_READS = (550e-9, 600e-9)
+# The idle state is read 10 ns before the tone, since a read at 600 ns interpolates into its first step
+IDLE_READS = (540e-9, 590e-9)
 GAIN_WINDOW = (650e-9, 700e-9)
 TONE = 2.44e9
 
-# Two reads of a settled state agree within this share
+# Two reads of a settled state agree within this share, of the highest Vce for the Vce reads
 SETTLED = 0.005
 
 COLUMNS = ["time", "v(source)", "v(rfout)", "v(vcc)", "supply", "reference", "mid", "emit", "coll",
@@ -48,29 +49,46 @@ def settled(first, second, what):
     return second
 
 
+def settled_vce(first, second, what):
+    """Highest Vce of the second read, once no device has moved by more than a share of it."""
+    highest = max(second.values())
+    for device in second:
+        if abs(second[device] - first[device]) > SETTLED * abs(highest):
+            raise MeasureError(f"{what}: Vce of {device} still moves: "
+                               f"{first[device]:.6g} then {second[device]:.6g} V")
+    return highest
+
+
 def measure(data):
     figures = {}
 
     # IBIAS OFF
     off = [vce_at(data, time) for time in OFF_READS]
-    figures["vce_off_max_v"] = settled(max(off[0].values()), max(off[1].values()),
-                                       "highest Vce with ibias off")
+    figures["vce_off_max_v"] = settled_vce(off[0], off[1], "ibias off")
 
     # IDLE
     idle = [at(data, "supply", time) for time in IDLE_READS]
     current = settled(idle[0], idle[1], "idle supply current")
     time = IDLE_READS[1]
+    if current <= 0:
+        raise MeasureError(f"idle supply current is {current:.4g} A at {time:.4g} s, not positive")
+    supply = at(data, "v(vcc)", time)
+    if supply <= 0:
+        raise MeasureError(f"supply voltage is {supply:.4g} V at {time:.4g} s, not positive")
     on = vce_at(data, time)
     for device, vce in on.items():
         figures[f"vce_{device}_dc_v"] = vce
     figures["vce_dc_max_v"] = max(figures["vce_off_max_v"], max(on.values()))
     figures["idle_current_ma"] = current * 1e3
-    figures["power_mw"] = at(data, "v(vcc)", time) * current * 1e3
+    figures["power_mw"] = supply * current * 1e3
     reference = at(data, "reference", time)
     if reference <= 0:
         raise MeasureError(f"reference current is {reference:.4g} A at {time:.4g} s")
     # Q1's emitter current through Le, which exceeds Ic1 by Ic1 / beta, about 0.2 percent
-    figures["ic1_over_iref"] = at(data, "emitter_current", time) / reference
+    emitter = at(data, "emitter_current", time)
+    if emitter <= 0:
+        raise MeasureError(f"Q1 emitter current is {emitter:.4g} A at {time:.4g} s, not positive")
+    figures["ic1_over_iref"] = emitter / reference
 
     # GAIN
     try:
@@ -86,9 +104,12 @@ def measure(data):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("function: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
     try:
-        figures = measure(read(folder / "function.dat", COLUMNS))
+        figures = measure(read(Path(folder) / "function.dat", COLUMNS))
     except (DataError, MeasureError) as error:
         print(f"function: {error}", file=sys.stderr)
         return 1

@@ -4,10 +4,13 @@ import os
 import sys
 from pathlib import Path
 
+from fulnar.wrdata import DataError, number, text_of
+
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 SOURCE_OHMS = 50.0
 FILE = "noise.raw"
+PLOT = "Noise Spectral Density Curves"
 
 
 class MeasureError(Exception):
@@ -19,16 +22,20 @@ class MeasureError(Exception):
 def read_raw(path):
     """Vectors of a one-point ngspice ASCII raw file, by name."""
     path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: missing")
-    lines = path.read_text().splitlines()
+    try:
+        lines = text_of(path).splitlines()
+    except DataError as error:
+        raise MeasureError(str(error)) from None
     fields = {}
     names = []
     values = []
     section = "header"
-    for number, line in enumerate(lines, 1):
+    for line_number, line in enumerate(lines, 1):
         if section == "header":
             if line == "Variables:":
+                # ngspice writes its constants plot here when the noise analysis failed
+                if fields.get("Plotname") != PLOT:
+                    raise MeasureError(f"{path}: plot {fields.get('Plotname')!r}, not the noise summary")
                 section = "variables"
             elif line == "Values:":
                 raise MeasureError(f"{path}: values before variables")
@@ -42,18 +49,18 @@ def read_raw(path):
             # Names may hold spaces, so split on tabs only.
             words = line.split("\t")
             if len(words) != 4 or words[0] != "" or words[1] != str(len(names)):
-                raise MeasureError(f"{path}:{number}: unparsed variable line")
+                raise MeasureError(f"{path}:{line_number}: unparsed variable line")
             names.append(words[2])
         elif line.strip():
             words = line.split()
             if len(values) == 0 and len(words) == 2 and words[0] == "0":
                 words = words[1:]
             if len(words) != 1:
-                raise MeasureError(f"{path}:{number}: unparsed value line")
+                raise MeasureError(f"{path}:{line_number}: unparsed value line")
             try:
-                values.append(float(words[0]))
+                values.append(number(words[0]))
             except ValueError:
-                raise MeasureError(f"{path}:{number}: unparsed value {words[0]}") from None
+                raise MeasureError(f"{path}:{line_number}: unparsed value {words[0]}") from None
     if section != "values":
         raise MeasureError(f"{path}: no values")
     if fields.get("Flags") != "real":

@@ -61,14 +61,18 @@ def worst_in_band(frequency, values_db, start, stop):
     return float(np.max(values_db[inside]))
 
 
+def determinant(s11, s21, s12, s22):
+    return s11 * s22 - s12 * s21
+
+
 def rollett_k(s11, s21, s12, s22):
-    delta = s11 * s22 - s12 * s21
+    delta = determinant(s11, s21, s12, s22)
     return (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * np.abs(s12 * s21))
 
 
 def edwards_sinsky_mu(s11, s21, s12, s22):
     """Distance from the centre of the load Smith chart to the output stability circle."""
-    delta = s11 * s22 - s12 * s21
+    delta = determinant(s11, s21, s12, s22)
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
 
 
@@ -77,6 +81,13 @@ def least(values, name):
     if not np.all(np.isfinite(values)):
         raise MeasureError(f"{name} is not finite at every point")
     return float(np.min(values))
+
+
+def largest(values, name):
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} is not finite at every point")
+    return float(np.max(values))
 
 
 def measure(folder):
@@ -91,6 +102,8 @@ def measure(folder):
     _, wide = two_port(folder / "wide.txt", WIDE_START, WIDE_STOP, WIDE_POINTS)
     figures["k_min"] = least(rollett_k(*wide), "K")
     figures["mu_min"] = least(edwards_sinsky_mu(*wide), "mu")
+    # K above 1 proves unconditional stability only together with |Delta| below 1
+    figures["delta_max"] = largest(np.abs(determinant(*wide)), "|Delta|")
     for name, value in figures.items():
         if not np.isfinite(value):
             raise MeasureError(f"{name} is not finite")

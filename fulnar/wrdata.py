@@ -1,11 +1,41 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 
+# A decimal number as ngspice writes it. float() alone would also take "1_0" or "infinity".
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
 
 class DataError(ValueError):
     pass
+
+
+def number(text):
+    """Value of one decimal field, or ValueError."""
+    value = float(text)
+    if math.isfinite(value) and not NUMBER.fullmatch(text):
+        raise ValueError(f"not a decimal number: {text!r}")
+    return value
+
+
+def text_of(path):
+    """Text of a data file, or DataError when the file cannot be read as text."""
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{path} is missing")
+    try:
+        raw = path.read_bytes()
+    except OSError as error:
+        raise DataError(f"{path} cannot be read: {error.strerror}") from None
+    nul = raw.find(b"\0")
+    if nul >= 0:
+        raise DataError(f"{path} holds a NUL byte at offset {nul}")
+    try:
+        return raw.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise DataError(f"{path} holds bytes that are not UTF-8 at offset {error.start}") from None
 
 
 def read(path, names):
@@ -14,25 +44,23 @@ def read(path, names):
     A complex vector fills two neighbouring columns under one name, real then imaginary.
     """
     path = Path(path)
-    if not path.is_file():
-        raise DataError(f"{path} is missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    lines = [line for line in text_of(path).splitlines() if line.strip()]
     if not lines:
         raise DataError(f"{path} is empty")
     header = lines[0].split()
 
     # ROWS
     rows = []
-    for number, line in enumerate(lines[1:], start=2):
+    for line_number, line in enumerate(lines[1:], start=2):
         fields = line.split()
         if len(fields) != len(header):
-            raise DataError(f"{path} line {number} has {len(fields)} fields, not {len(header)}")
+            raise DataError(f"{path} line {line_number} has {len(fields)} fields, not {len(header)}")
         try:
-            values = [float(field) for field in fields]
+            values = [number(field) for field in fields]
         except ValueError:
-            raise DataError(f"{path} line {number} is not numeric") from None
+            raise DataError(f"{path} line {line_number} is not numeric") from None
         if not all(math.isfinite(value) for value in values):
-            raise DataError(f"{path} line {number} holds NaN or infinity")
+            raise DataError(f"{path} line {line_number} holds NaN or infinity")
         rows.append(values)
     if not rows:
         raise DataError(f"{path} has no data rows")

@@ -3,36 +3,57 @@ import math
 import numpy as np
 import pytest
 
+from tests import decks, standin
+
 from fulnar import function
 from fulnar.function import COLUMNS, MeasureError, measure
+from fulnar.spectrum import tone_amplitude
 from fulnar.wrdata import DataError, read
 
+DEVICES = ("q1", "q2", "qref")
+TONE_START = 600e-9
+OFF_END = 210e-9
 
-def bench_data(source=0.02, output=0.04, q1=0.9, q2=1.0, qref=0.8, q1_off=1.1, drift=0.0):
+
+def bench_data(source=0.02, output=0.04, early_output=None, on=(0.9, 1.0, 0.8), off=(1.1, 0.9, 0.05),
+               off_moves=(0.0, 0.0, 0.0), drift=0.0, vce_drift=0.0, supply=4e-3, vcc=2.0, emitter=4e-3):
+    """Waveforms of the function bench with known figures.
+
+    Vce of Q1, Q2 and Qref is on[k] after the reference comes up and off[k] before it, where it
+    has moved by off_moves[k] from the first off read to the second. The idle supply current and
+    every Vce change by the share drift and vce_drift from the first idle read to the second.
+    early_output is the output amplitude from the tone's start to the gain window.
+    """
     start, stop = function.GAIN_WINDOW
-    coarse = np.arange(0, start - 10e-9, 1e-9)
-    fine = np.arange(start - 10e-9, stop + 1e-15, 10e-12)
+    coarse = np.arange(0, TONE_START, 1e-9)
+    fine = np.arange(TONE_START, stop + 1e-15, 10e-12)
     t = np.concatenate((coarse, fine))
     tone = 2 * np.pi * function.TONE * t
-    tone_on = t >= function.IDLE_READS[1]
-    off = t < (function.OFF_READS[1] + function.IDLE_READS[0]) / 2
+    tone_on = t >= TONE_START
+    is_off = t < OFF_END
     first, second = function.IDLE_READS
-    mid = np.where(off, q1_off, q1)
-    data = {
+    idle_slope = (t - first) / (second - first)
+    off_slope = (t - function.OFF_READS[1]) / (function.OFF_READS[1] - function.OFF_READS[0])
+    vce = {}
+    for device, on_value, off_value, move in zip(DEVICES, on, off, off_moves):
+        vce[device] = np.where(is_off, off_value + move * off_slope, on_value * (1 + vce_drift * idle_slope))
+    output_amplitude = np.where(t < start, output if early_output is None else early_output, output)
+    emit = np.full_like(t, 0.03)
+    refe = np.full_like(t, 0.01)
+    return {
         "time": t,
         "v(source)": np.where(tone_on, source * np.sin(tone), 0.0),
-        "v(rfout)": np.where(tone_on, output * np.sin(tone + 1.0), 0.0),
-        "v(vcc)": np.full_like(t, 2.0),
-        "supply": 4e-3 * (1 + drift * (t - first) / (second - first)),
-        "reference": np.where(off, 0.0, 100e-6),
-        "ibias": np.full_like(t, 0.81 + qref - 0.8),
-        "emit": np.zeros_like(t),
-        "coll": mid + q2,
-        "mid": mid,
-        "refe": np.full_like(t, 0.01),
-        "emitter_current": np.full_like(t, 4e-3),
+        "v(rfout)": np.where(tone_on, output_amplitude * np.sin(tone + 1.0), 0.0),
+        "v(vcc)": np.full_like(t, vcc),
+        "supply": supply * (1 + drift * idle_slope),
+        "reference": np.where(is_off, 0.0, 100e-6),
+        "emit": emit,
+        "mid": emit + vce["q1"],
+        "coll": emit + vce["q1"] + vce["q2"],
+        "ibias": refe + vce["qref"],
+        "refe": refe,
+        "emitter_current": np.full_like(t, emitter),
     }
-    return data
 
 
 def write(path, data):
@@ -56,40 +77,135 @@ def test_gain_catches_half_the_output():
     assert figures["gain_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
 
 
+@pytest.mark.parametrize("early", [0.01, 0.08])
+def test_gain_is_read_in_its_window(early):
+    figures = measure(bench_data(source=0.02, output=0.04, early_output=early))
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(4), abs=0.01)
+
+
 def test_power_and_mirror_ratio():
     figures = measure(bench_data())
+    assert figures["idle_current_ma"] == pytest.approx(4.0, rel=1e-6)
     assert figures["power_mw"] == pytest.approx(8.0, rel=1e-6)
     assert figures["ic1_over_iref"] == pytest.approx(40.0, rel=1e-6)
 
 
-# WORST VCE IN BOTH ORDERS
+def test_power_follows_the_supply_voltage():
+    figures = measure(bench_data(vcc=1.9, supply=5e-3))
+    assert figures["power_mw"] == pytest.approx(9.5, rel=1e-6)
+
+
+def test_each_device_vce():
+    figures = measure(bench_data(on=(0.9, 1.05, 0.75)))
+    assert figures["vce_q1_dc_v"] == pytest.approx(0.9, abs=1e-9)
+    assert figures["vce_q2_dc_v"] == pytest.approx(1.05, abs=1e-9)
+    assert figures["vce_qref_dc_v"] == pytest.approx(0.75, abs=1e-9)
+
+
+# WORST VCE IN EVERY ORDER
 
 def test_highest_vce_is_q2_when_q2_is_higher():
-    figures = measure(bench_data(q1=0.9, q2=1.3, q1_off=1.0))
+    figures = measure(bench_data(on=(0.9, 1.3, 0.8), off=(1.0, 0.9, 0.05)))
     assert figures["vce_dc_max_v"] == pytest.approx(1.3, abs=1e-9)
 
 
 def test_highest_vce_is_q1_when_q1_is_higher():
-    figures = measure(bench_data(q1=1.25, q2=1.0, q1_off=1.0))
+    figures = measure(bench_data(on=(1.25, 1.0, 0.8), off=(1.0, 0.9, 0.05)))
     assert figures["vce_dc_max_v"] == pytest.approx(1.25, abs=1e-9)
 
 
+def test_highest_vce_is_qref_when_qref_is_higher():
+    figures = measure(bench_data(on=(0.9, 1.0, 1.35), off=(1.1, 0.9, 0.05)))
+    assert figures["vce_dc_max_v"] == pytest.approx(1.35, abs=1e-9)
+    assert figures["vce_off_max_v"] == pytest.approx(1.1, abs=1e-9)
+
+
 def test_highest_vce_with_ibias_off_counts():
-    figures = measure(bench_data(q1=0.9, q2=1.0, q1_off=1.7))
+    figures = measure(bench_data(on=(0.9, 1.0, 0.8), off=(1.7, 0.9, 0.05)))
     assert figures["vce_off_max_v"] == pytest.approx(1.7, abs=1e-9)
     assert figures["vce_dc_max_v"] == pytest.approx(1.7, abs=1e-9)
 
 
+@pytest.mark.parametrize("off, highest", [((0.5, 1.2, 0.3), 1.2), ((0.5, 0.6, 1.2), 1.2)])
+def test_highest_vce_with_ibias_off_of_q2_and_qref(off, highest):
+    figures = measure(bench_data(on=(0.9, 1.0, 0.8), off=off))
+    assert figures["vce_off_max_v"] == pytest.approx(highest, abs=1e-9)
+    assert figures["vce_dc_max_v"] == pytest.approx(highest, abs=1e-9)
+
+
+# READ TIMES
+
+@pytest.mark.parametrize("drift", [0.004, -0.004])
+def test_idle_is_read_at_the_second_read(drift):
+    # Inside the settling share, so the figures must come from the second read alone
+    figures = measure(bench_data(drift=drift, vce_drift=drift))
+    assert figures["idle_current_ma"] == pytest.approx(4.0 * (1 + drift), rel=1e-6)
+    assert figures["power_mw"] == pytest.approx(8.0 * (1 + drift), rel=1e-6)
+    assert figures["vce_q2_dc_v"] == pytest.approx(1.0 * (1 + drift), abs=1e-9)
+
+
+@pytest.mark.parametrize("move", [0.004, -0.004])
+def test_ibias_off_is_read_at_the_second_read(move):
+    figures = measure(bench_data(off=(1.1, 0.9, 0.05), off_moves=(move, 0.0, 0.0)))
+    assert figures["vce_off_max_v"] == pytest.approx(1.1, abs=1e-9)
+
+
+def test_idle_is_read_before_the_tone():
+    assert function.IDLE_READS[1] < TONE_START
+
+
 # FAILURES
 
-def test_moving_idle_current_fails():
+@pytest.mark.parametrize("drift", [0.01, -0.01])
+def test_moving_idle_current_fails(drift):
     with pytest.raises(MeasureError, match="idle supply current"):
-        measure(bench_data(drift=0.01))
+        measure(bench_data(drift=drift))
+
+
+@pytest.mark.parametrize("moves", [(0.01, 0.0, 0.0), (-0.01, 0.0, 0.0), (0.0, 0.0, 0.01), (0.0, -0.01, 0.0)])
+def test_moving_ibias_off_state_fails(moves):
+    # The highest Vce in the first two cases, a lower one in the others
+    with pytest.raises(MeasureError, match="still moves"):
+        measure(bench_data(off=(1.1, 0.9, 0.05), off_moves=moves))
+
+
+@pytest.mark.parametrize("supply", [-4e-3, 0.0])
+def test_supply_current_not_positive_fails(supply):
+    with pytest.raises(MeasureError, match="not positive"):
+        measure(bench_data(supply=supply))
+
+
+def test_negative_supply_voltage_fails():
+    with pytest.raises(MeasureError, match="supply voltage"):
+        measure(bench_data(vcc=-2.0))
+
+
+def test_negative_emitter_current_fails():
+    with pytest.raises(MeasureError, match="emitter current"):
+        measure(bench_data(emitter=-4e-3))
+
+
+def test_post_script_fails_on_swapped_supply_sign(tmp_path):
+    write(tmp_path / "function.dat", bench_data(supply=-4e-3))
+    result = decks.post("function", tmp_path)
+    assert result.returncode != 0
+    assert "not positive" in result.stderr
+    assert result.stdout == ""
 
 
 def test_missing_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert function.main() == 1
+
+
+@pytest.mark.parametrize("folder", [None, ""])
+def test_post_script_refuses_the_current_folder(tmp_path, folder):
+    # A good file in the current folder must not be read when SIGNOFF_DIR is unset or empty
+    write(tmp_path / "function.dat", bench_data())
+    result = decks.post("function", folder, cwd=tmp_path)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
+    assert result.stdout == ""
 
 
 def test_garbled_line_fails(tmp_path, monkeypatch):
@@ -102,6 +218,19 @@ def test_garbled_line_fails(tmp_path, monkeypatch):
     assert function.main() == 1
 
 
+@pytest.mark.parametrize("garble", [b"\xff\xfe", b"\0\0\0"])
+def test_unreadable_bytes_fail(tmp_path, garble):
+    path = tmp_path / "function.dat"
+    write(path, bench_data())
+    raw = path.read_bytes()
+    path.write_bytes(raw[:5000] + garble + raw[5000:])
+    result = decks.post("function", tmp_path)
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr
+    assert "function.dat" in result.stderr
+    assert result.stdout == ""
+
+
 def test_nan_fails(tmp_path):
     path = tmp_path / "function.dat"
     data = bench_data()
@@ -111,8 +240,95 @@ def test_nan_fails(tmp_path):
         read(path, COLUMNS)
 
 
+def test_run_ending_early_fails():
+    data = bench_data()
+    short = {name: values[data["time"] < 300e-9] for name, values in data.items()}
+    with pytest.raises(MeasureError, match="outside the run"):
+        measure(short)
+
+
 def test_written_file_round_trips(tmp_path, monkeypatch, capsys):
     write(tmp_path / "function.dat", bench_data())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert function.main() == 0
     assert "gain_db = 12.04" in capsys.readouterr().out
+
+
+# DECK ON A STAND-IN
+
+SOURCE = 0.02
+
+
+def standin_figures():
+    """The function figures of the stand-in, by hand."""
+    # A single tone of amplitude x gives G1 x - 3/4 G3 x^3 at its own frequency
+    x = standin.input_voltage(SOURCE)
+    output = standin.output_voltage(standin.G1 * x - 0.75 * standin.G3 * x**3)
+    q1 = standin.VDD - (standin.R_COLL + standin.R_Q2) * standin.IC1 - standin.R_EMIT * standin.IE1
+    current = standin.IC1 + standin.IREF + standin.VDD / standin.R_DIVIDER
+    return {
+        # Q1's collectors sit at vdd while the reference is off
+        "vce_off_max_v": standin.VDD,
+        "vce_q1_dc_v": q1,
+        "vce_q2_dc_v": standin.R_Q2 * standin.IC1,
+        "vce_qref_dc_v": standin.R_REF * standin.IREF,
+        "vce_dc_max_v": standin.VDD,
+        "idle_current_ma": current * 1e3,
+        "power_mw": standin.VDD * current * 1e3,
+        "ic1_over_iref": standin.IE1 / standin.IREF,
+        "gain_db": 20 * math.log10(2 * output / SOURCE),
+    }
+
+
+def misses(figures):
+    """Figures of the stand-in run that are off their hand value, with both values."""
+    expected = standin_figures()
+    tolerance = {"gain_db": 0.005, "idle_current_ma": 1e-4 * 4.2, "power_mw": 1e-4 * 8.4, "ic1_over_iref": 1e-3}
+    return {name: (figures.get(name), value) for name, value in expected.items()
+            if figures.get(name) is None or abs(figures[name] - value) > tolerance.get(name, 1e-4)}
+
+
+def test_standin_hand_values():
+    figures = standin_figures()
+    assert figures["vce_q1_dc_v"] == pytest.approx(1.1596, abs=1e-9)
+    assert figures["power_mw"] == pytest.approx(8.4, abs=1e-9)
+    assert figures["gain_db"] == pytest.approx(14.4527, abs=1e-4)
+
+
+def test_deck_on_standin(tmp_path):
+    decks.simulate("function", tmp_path, "standin.spice")
+    result = decks.post("function", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = decks.figures(result.stdout)
+    assert set(figures) == set(standin_figures())
+    assert misses(figures) == {}
+    data = read(tmp_path / "function.dat", COLUMNS)
+    source = tone_amplitude(data["time"], data["v(source)"], function.TONE, *function.GAIN_WINDOW)
+    assert abs(source) == pytest.approx(SOURCE, rel=1e-3)
+
+
+@pytest.mark.parametrize("patch, sign", [
+    ("function_coll_from_vcc.patch", "vce_q2_dc_v"),
+    ("function_supply_sign.patch", "not positive"),
+    ("function_ports_swapped.patch", "0 V at rfout"),
+])
+def test_deck_test_catches_planted_bug(tmp_path, patch, sign):
+    # sign is the figure off its hand value, or the post script's message when it fails
+    decks.simulate("function", tmp_path, "standin.spice", patch=patch)
+    result = decks.post("function", tmp_path)
+    if result.returncode == 0:
+        assert sign in misses(decks.figures(result.stdout))
+    else:
+        assert sign in result.stderr
+        assert result.stdout == ""
+
+
+def test_failed_run_leaves_no_data(tmp_path):
+    write(tmp_path / "function.dat", bench_data())
+    assert decks.post("function", tmp_path).returncode == 0
+    decks.copy("function", tmp_path, "failing.spice")
+    decks.run(tmp_path)
+    result = decks.post("function", tmp_path)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+    assert result.stdout == ""

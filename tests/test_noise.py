@@ -1,19 +1,16 @@
 import math
 import os
-import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
+
+from tests import decks
 
 from fulnar import noise
 from fulnar.noise import MeasureError
 
-ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "noise.sp"
-PAD = ROOT / "tests" / "cases" / "pad.spice"
-INCLUDE = ".include $ROOT/spice/fulnar.spice"
+ROOT = decks.ROOT
 
 # Input-referred noise of a 50 ohm source at 290 K, so F - 1 = 1
 UNIT = math.sqrt(4 * 1.380649e-23 * 290 * 50)
@@ -46,22 +43,17 @@ def spectrum(excess=2.0, gain=3.0):
     }
 
 
-def post(arguments, folder):
+def post(arguments, folder, cwd=ROOT):
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "fulnar.noise"] + arguments, cwd=ROOT, env=environment,
+    environment["PYTHONPATH"] = str(ROOT)
+    return subprocess.run([sys.executable, "-m", "fulnar.noise"] + arguments, cwd=cwd, env=environment,
                           capture_output=True, text=True, timeout=60)
 
 
 def run_pad(folder, temp):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    lines = DECK.read_text().splitlines()
-    assert lines.count(INCLUDE) == 1
-    body = [f".include {PAD}" if line == INCLUDE else line for line in lines]
-    (folder / "run.sp").write_text("\n".join([body[0], f".temp {temp}", ".param vdd=2.0"] + body[1:]) + "\n")
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    assert run.returncode == 0, run.stdout + run.stderr
+    decks.simulate("noise", folder, "pad.spice", temp=temp)
 
 
 # NOISE FIGURE
@@ -134,6 +126,38 @@ def test_garbled_file_fails(tmp_path, garble):
         noise.read_raw(path)
 
 
+@pytest.mark.parametrize("garble", [b"\x80\x81", b"\0"])
+def test_unreadable_bytes_fail(tmp_path, garble):
+    path = tmp_path / "noise.raw"
+    write_raw(path, spectrum())
+    raw = path.read_bytes()
+    path.write_bytes(raw[:40] + garble + raw[40:])
+    with pytest.raises(MeasureError, match="NUL|UTF-8"):
+        noise.read_raw(path)
+    result = post([], tmp_path)
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("value", ["1_0e-9", "infinity", "0x1p-30"])
+def test_value_not_decimal_fails(tmp_path, value):
+    path = tmp_path / "noise.raw"
+    write_raw(path, spectrum())
+    path.write_text(path.read_text().replace(f"\t{spectrum()['inoise_spectrum']!r}", f"\t{value}"))
+    with pytest.raises(MeasureError):
+        noise.read_raw(path)
+
+
+def test_other_plot_fails(tmp_path):
+    # ngspice writes its constants plot when the noise analysis failed
+    path = tmp_path / "noise.raw"
+    write_raw(path, spectrum())
+    path.write_text(path.read_text().replace("Plotname: Noise Spectral Density Curves", "Plotname: constants"))
+    with pytest.raises(MeasureError, match="constants"):
+        noise.read_raw(path)
+
+
 # POST SCRIPT
 
 def test_post_script_prints_noise_figure(tmp_path):
@@ -146,6 +170,17 @@ def test_post_script_prints_noise_figure(tmp_path):
 def test_post_script_fails_without_folder():
     result = post([], None)
     assert result.returncode != 0
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("folder", [None, ""])
+def test_post_script_refuses_the_current_folder(tmp_path, folder):
+    # A good file in the current folder must not be read when SIGNOFF_DIR is unset or empty
+    write_raw(tmp_path / "noise.raw", spectrum(excess=1))
+    assert post([], tmp_path).returncode == 0
+    result = post([], folder, cwd=tmp_path)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
     assert result.stdout == ""
 
 
@@ -185,3 +220,14 @@ def test_pad_contributions(tmp_path):
     assert shares["r.xdut.rin"] == pytest.approx(1 / 9, rel=1e-4)
     assert shares["r.xdut.rbias"] == 0
     assert sum(row[1] for row in rows) == pytest.approx(3 * 300.15 / 290, rel=1e-4)
+
+
+def test_failed_run_fails_the_post_script(tmp_path):
+    write_raw(tmp_path / "noise.raw", spectrum(excess=1))
+    assert post([], tmp_path).returncode == 0
+    decks.copy("noise", tmp_path, "failing.spice")
+    decks.run(tmp_path)
+    result = post([], tmp_path)
+    assert result.returncode != 0
+    assert "not the noise summary" in result.stderr
+    assert result.stdout == ""

@@ -1,19 +1,10 @@
-import os
-import shutil
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from tests import decks
+
 from fulnar import sparam
 from fulnar.sparam import MeasureError
-
-ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "sparam.sp"
-PAD = ROOT / "tests" / "cases" / "pad.spice"
-INCLUDE = ".include $ROOT/spice/fulnar.spice"
 
 BAND = np.linspace(2.40e9, 2.48e9, 17)
 WIDE = np.logspace(8, 10, 201)
@@ -34,12 +25,14 @@ def attenuator(frequency, s11=0.0):
     return {"s_1_1": s11, "s_2_1": 0.5, "s_1_2": 0.5, "s_2_2": 0.0}
 
 
-def post(folder):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "fulnar.sparam"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
+def write_good(folder):
+    """Sweeps that the post script passes, with finite figures."""
+    write_wrdata(folder / "band.txt", BAND, {"s_1_1": 0.1, "s_2_1": 4.0, "s_1_2": 0.01, "s_2_2": 0.25})
+    write_wrdata(folder / "wide.txt", WIDE, attenuator(WIDE))
+
+
+def post(folder, cwd=decks.ROOT):
+    return decks.post("sparam", folder, cwd=cwd)
 
 
 def figures(output):
@@ -53,16 +46,19 @@ def figures(output):
 
 # STABILITY FACTORS
 
-@pytest.mark.parametrize("s11, s21, s12, s22, k, mu", [
-    (0, 0.5, 0.5, 0, 2.125, 4.0),
-    (0.5, 2, 0.2, 0.5, 0.653125, 0.75 / 0.975),
+@pytest.mark.parametrize("s11, s21, s12, s22, k, mu, delta", [
+    (0, 0.5, 0.5, 0, 2.125, 4.0, -0.25),
+    (0.5, 2, 0.2, 0.5, 0.653125, 0.75 / 0.975, -0.15),
     # The source side would give mu = 0.64 / 0.448 here.
-    (0.2, 2, 0.1, 0.6, 1.516, 0.96 / 0.816),
-    (0.5j, 2, 0.1, 0.5j, 1.75625, 0.75 / 0.475),
+    (0.2, 2, 0.1, 0.6, 1.516, 0.96 / 0.816, -0.08),
+    (0.5j, 2, 0.1, 0.5j, 1.75625, 0.75 / 0.475, -0.45),
+    # K above 1 with |Delta| above 1, which is not stable
+    (0, 4, 0.5, 0, 1.25, 0.5, -2.0),
 ])
-def test_known_two_ports(s11, s21, s12, s22, k, mu):
+def test_known_two_ports(s11, s21, s12, s22, k, mu, delta):
     assert sparam.rollett_k(s11, s21, s12, s22) == pytest.approx(k, rel=1e-9)
     assert sparam.edwards_sinsky_mu(s11, s21, s12, s22) == pytest.approx(mu, rel=1e-9)
+    assert sparam.determinant(s11, s21, s12, s22) == pytest.approx(delta, rel=1e-9)
 
 
 @pytest.mark.parametrize("values, least", [([0.9, 1.2, 1.5], 0.9), ([1.5, 1.2, 0.9], 0.9)])
@@ -70,9 +66,17 @@ def test_least_in_both_orders(values, least):
     assert sparam.least(values, "K") == least
 
 
-def test_least_refuses_non_finite():
+@pytest.mark.parametrize("values", [[1.5, 1.2, 0.9], [0.9, 1.2, 1.5]])
+def test_largest_in_both_orders(values):
+    assert sparam.largest(values, "|Delta|") == 1.5
+
+
+@pytest.mark.parametrize("function", [sparam.least, sparam.largest])
+def test_extremes_refuse_non_finite(function):
     with pytest.raises(MeasureError):
-        sparam.least([1.2, np.inf, 1.5], "K")
+        function([1.2, np.inf, 1.5], "K")
+    with pytest.raises(MeasureError):
+        function([1.2, np.nan, 1.5], "K")
 
 
 # BAND
@@ -170,18 +174,59 @@ def test_post_script_figures(tmp_path):
     result = post(tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert set(values) == {"s11_db", "s21_db", "s12_db", "s22_db", "k_min", "mu_min"}
+    assert set(values) == {"s11_db", "s21_db", "s12_db", "s22_db", "k_min", "mu_min", "delta_max"}
     assert values["s11_db"] == pytest.approx(-13.98, abs=0.01)
     assert values["s21_db"] == pytest.approx(12.04, abs=0.01)
     assert values["s12_db"] == pytest.approx(-40.0, abs=0.01)
     assert values["s22_db"] == pytest.approx(-12.04, abs=0.01)
     assert values["k_min"] == pytest.approx(2.125, rel=1e-5)
     assert values["mu_min"] == pytest.approx(4.0, rel=1e-5)
+    assert values["delta_max"] == pytest.approx(0.25, rel=1e-5)
+
+
+@pytest.mark.parametrize("edge", [0, -1])
+def test_post_script_delta_above_one_with_k_above_one(tmp_path, edge):
+    # |Delta| = 2 at one end of the sweep and 1.5 at the other, K above 1 everywhere
+    s21 = np.full(201, 0.5)
+    s12 = np.full(201, 0.5)
+    s21[edge], s12[edge] = 4.0, 0.5
+    s21[-1 - edge], s12[-1 - edge] = 3.0, 0.5
+    write_good(tmp_path)
+    write_wrdata(tmp_path / "wide.txt", WIDE, {"s_1_1": 0.0, "s_2_1": s21, "s_1_2": s12, "s_2_2": 0.0})
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["delta_max"] == pytest.approx(2.0, rel=1e-5)
+    assert values["k_min"] == pytest.approx(3.25 / 3, rel=1e-5)
+    assert values["mu_min"] == pytest.approx(0.5, rel=1e-5)
 
 
 def test_post_script_fails_without_folder():
     result = post(None)
     assert result.returncode != 0
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("folder", [None, ""])
+def test_post_script_refuses_the_current_folder(tmp_path, folder):
+    # Good files in the current folder must not be read when SIGNOFF_DIR is unset or empty
+    write_good(tmp_path)
+    assert post(tmp_path).returncode == 0
+    result = post(folder, cwd=tmp_path)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("garble", [b"\xe9", b"\0"])
+def test_post_script_fails_on_unreadable_bytes(tmp_path, garble):
+    write_good(tmp_path)
+    raw = (tmp_path / "wide.txt").read_bytes()
+    (tmp_path / "wide.txt").write_bytes(raw[:300] + garble + raw[300:])
+    result = post(tmp_path)
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr
+    assert "wide.txt" in result.stderr
     assert result.stdout == ""
 
 
@@ -195,13 +240,7 @@ def test_post_script_fails_without_wide_sweep(tmp_path):
 # DECK ON A KNOWN TWO-PORT
 
 def test_deck_on_pad(tmp_path):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    lines = DECK.read_text().splitlines()
-    assert lines.count(INCLUDE) == 1
-    body = [f".include {PAD}" if line == INCLUDE else line for line in lines]
-    (tmp_path / "run.sp").write_text("\n".join([body[0], ".temp 27", ".param vdd=2.0"] + body[1:]) + "\n")
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert run.returncode == 0, run.stdout + run.stderr
+    decks.simulate("sparam", tmp_path, "pad.spice", temp=27)
     result = post(tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
@@ -211,3 +250,32 @@ def test_deck_on_pad(tmp_path):
     assert values["s22_db"] < -60
     assert values["k_min"] == pytest.approx(2.125, rel=1e-4)
     assert values["mu_min"] == pytest.approx(4.0, rel=1e-4)
+    assert values["delta_max"] == pytest.approx(0.25, rel=1e-4)
+
+
+def test_deck_on_unequal_two_port(tmp_path):
+    # tests/cases/twoport.spice: Y = [[1/100, -0.001], [-0.1, 1/25]] S. With y = 50 ohm Y and
+    # D = (1 + y11)(1 + y22) - y12 y21 = 4.25, S11 = 7/17, S21 = 40/17, S12 = 2/85, S22 = -5/17,
+    # Delta = -3/17, K = 7 and mu = 3.
+    decks.simulate("sparam", tmp_path, "twoport.spice", temp=27)
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["s11_db"] == pytest.approx(20 * np.log10(7 / 17), abs=0.005)
+    assert values["s21_db"] == pytest.approx(20 * np.log10(40 / 17), abs=0.005)
+    assert values["s12_db"] == pytest.approx(20 * np.log10(2 / 85), abs=0.005)
+    assert values["s22_db"] == pytest.approx(20 * np.log10(5 / 17), abs=0.005)
+    assert values["k_min"] == pytest.approx(7.0, rel=1e-4)
+    assert values["mu_min"] == pytest.approx(3.0, rel=1e-4)
+    assert values["delta_max"] == pytest.approx(3 / 17, rel=1e-4)
+
+
+def test_failed_run_leaves_no_data(tmp_path):
+    write_good(tmp_path)
+    assert post(tmp_path).returncode == 0
+    decks.copy("sparam", tmp_path, "failing.spice")
+    decks.run(tmp_path)
+    result = post(tmp_path)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+    assert result.stdout == ""

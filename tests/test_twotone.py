@@ -1,14 +1,11 @@
 import math
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from tests import waveforms
+from tests import decks, standin, waveforms
 
 from fulnar.spectrum import SpectrumError
 from fulnar.twotone import (
@@ -62,19 +59,33 @@ def waves(iip3_lower=-4.0, iip3_upper=-4.0, second_window_shift_db=0.0, t=None):
     }
 
 
+def unequal(pin_dbm, fundamental_dbm, product_dbm, ic_ma=((0.6, 0.45), (0.6, 0.45)), t=None):
+    """Two-tone waveforms of given source tones, output tones and products, and of given Q1
+    collector current per tone in each window."""
+    data = waves(t=t)
+    t = data["time"]
+    w1, w2, wl, wu = (2 * np.pi * f for f in (F1, F2, LOWER, UPPER))
+    pin = [2 * amplitude(p) for p in pin_dbm]
+    out = [amplitude(p) for p in fundamental_dbm]
+    product = [amplitude(p) for p in product_dbm]
+    data["source"] = pin[0] * np.cos(w1 * t + 0.2) + pin[1] * np.cos(w2 * t - 0.7)
+    data["rfout"] = (out[0] * np.cos(w1 * t + 0.3) + out[1] * np.cos(w2 * t - 1.2)
+                     + product[0] * np.cos(wl * t + 2.1) + product[1] * np.cos(wu * t - 0.4))
+    second = t >= 250e-9
+    ic1 = np.where(second, ic_ma[1][0], ic_ma[0][0]) * 1e-3
+    ic2 = np.where(second, ic_ma[1][1], ic_ma[0][1]) * 1e-3
+    data["ic_q1"] = 4e-3 + ic1 * np.cos(w1 * t + 0.5) + ic2 * np.cos(w2 * t - 0.5)
+    return data
+
+
 def write(path, data):
     names = list(COLUMNS)
     table = np.column_stack([data[name] for name in names])
     np.savetxt(path, table, fmt="% .8e", header=" ".join(names), comments=" ")
 
 
-def run_post(folder):
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        env["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "fulnar.twotone"], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=120)
+def run_post(folder, cwd=ROOT):
+    return decks.post("twotone", folder, cwd=cwd)
 
 
 # POWERS
@@ -98,6 +109,22 @@ def test_known_iip3():
 def test_worse_product_is_taken(lower, upper):
     figures, _ = measure(waves(lower, upper))
     assert figures["iip3_dbm"] == pytest.approx(-10.0, abs=0.05)
+
+
+@pytest.mark.parametrize("pin, fundamental, product", [
+    ((-35.0, -37.0), (-19.0, -22.0), (-80.0, -77.0)),
+    ((-37.0, -35.0), (-22.0, -19.0), (-77.0, -80.0)),
+    ((-35.0, -37.0), (-22.0, -19.0), (-80.0, -77.0)),
+    ((-37.0, -35.0), (-19.0, -22.0), (-77.0, -80.0)),
+])
+def test_unequal_tones(pin, fundamental, product):
+    # Input and output power each the mean of the two tones in dB, the product the larger one
+    figures, per_window = measure(unequal(pin, fundamental, product))
+    expected = sum(pin) / 2 + (sum(fundamental) / 2 - max(product)) / 2
+    assert figures["iip3_dbm"] == pytest.approx(expected, abs=0.01)
+    assert per_window[0]["pin_dbm"] == pytest.approx(list(pin), abs=0.01)
+    assert per_window[1]["fundamental_dbm"] == pytest.approx(list(fundamental), abs=0.01)
+    assert per_window[1]["product_dbm"] == pytest.approx(list(product), abs=0.01)
 
 
 @pytest.mark.parametrize("shift, worse", [(0.1, "iip3_window1_dbm"), (-0.1, "iip3_window2_dbm")])
@@ -163,6 +190,25 @@ def test_collector_tones():
     assert figures["ic_tone2_ma"] == pytest.approx(0.45, rel=1e-4)
 
 
+@pytest.mark.parametrize("ic_ma", [((0.6, 0.5), (0.7, 0.45)), ((0.7, 0.45), (0.6, 0.5))])
+def test_collector_tones_take_the_larger_window(ic_ma):
+    figures, _ = measure(unequal((-35.0, -35.0), (-19.0, -19.0), (-80.0, -80.0), ic_ma=ic_ma))
+    assert figures["ic_tone1_ma"] == pytest.approx(0.7, rel=1e-4)
+    assert figures["ic_tone2_ma"] == pytest.approx(0.5, rel=1e-4)
+
+
+@pytest.mark.parametrize("centre", [225e-9, 275e-9])
+def test_vce_peak_in_either_window(centre):
+    data = waves()
+    t = data["time"]
+    data["mid"] = np.full_like(t, 0.92)
+    data["coll"] = 1.96 + 0.3 * np.exp(-(((t - centre) / 1e-9) ** 2))
+    # A lower bump in the other window
+    data["coll"] += 0.2 * np.exp(-(((t - (500e-9 - centre)) / 1e-9) ** 2))
+    figures, _ = measure(data)
+    assert figures["vce_q2_max_v"] == pytest.approx(1.34, abs=1e-5)
+
+
 # POST SCRIPT
 
 def test_post_prints_figures(tmp_path):
@@ -198,6 +244,26 @@ def test_post_fails_without_folder():
     assert not FIGURE.findall(result.stdout)
 
 
+@pytest.mark.parametrize("folder", [None, ""])
+def test_post_refuses_the_current_folder(tmp_path, folder):
+    # A good file in the current folder must not be read when SIGNOFF_DIR is unset or empty
+    write(tmp_path / "twotone.dat", waves())
+    result = run_post(folder, cwd=tmp_path)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
+    assert not FIGURE.findall(result.stdout)
+
+
+@pytest.mark.parametrize("garble", [b"\xc3\x28", b"\0"])
+def test_post_fails_on_unreadable_bytes(tmp_path, garble):
+    (tmp_path / "twotone.dat").write_bytes((CASES / "twotone_good_rows.dat").read_bytes() + garble + b"\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr
+    assert "twotone.dat" in result.stderr
+    assert not FIGURE.findall(result.stdout)
+
+
 @pytest.mark.parametrize("case, message", [
     ("twotone_empty.dat", "empty"),
     ("twotone_header_only.dat", "no data rows"),
@@ -219,3 +285,84 @@ def test_reader_reads_case():
     assert data["time"] == pytest.approx([1.99e-07, 1.99004e-07, 1.99008e-07])
     assert data["ic_q1"][1] == pytest.approx(5.2377e-03)
     assert data["coll"][2] == pytest.approx(1.8196)
+
+
+# DECK ON A STAND-IN
+
+def standin_figures():
+    """The two-tone figures of tests/cases/standin.spice, by hand."""
+    tone = 2 * amplitude(PIN_DBM)
+    x = standin.input_voltage(tone)
+    # Two tones of amplitude x through G1 x - G3 x^3: G1 x - 9/4 G3 x^3 at each tone, 3/4 G3 x^3 at each product
+    fundamental = standin.G1 * x - 2.25 * standin.G3 * x**3
+    product = 0.75 * standin.G3 * x**3
+    iip3 = PIN_DBM + 10 * math.log10(fundamental / product)
+    # The sum of the tones peaks at 2 x cos(pi 40 MHz / (4 x 2.44 GHz)), a quarter carrier period off the beat's peak
+    peak = standin.signal_current(2 * x * math.cos(math.pi * 40e6 / (4 * 2.44e9)))
+    q1 = standin.VDD - (standin.R_COLL + standin.R_Q2 + standin.R_EMIT * (1 + 1 / standin.BF)) * (standin.IC1 - peak)
+    q2 = standin.R_Q2 * (standin.IC1 + peak)
+    return {
+        "iip3_dbm": iip3,
+        "iip3_window1_dbm": iip3,
+        "iip3_window2_dbm": iip3,
+        "vce_max_v": q1,
+        "vce_q1_max_v": q1,
+        "vce_q2_max_v": q2,
+        "vce_qref_max_v": standin.R_REF * standin.IREF,
+        "ic_tone1_ma": fundamental * 1e3,
+        "ic_tone2_ma": fundamental * 1e3,
+    }
+
+
+def misses(figures):
+    """Figures of the stand-in run that are off their hand value, with both values."""
+    expected = standin_figures()
+    tolerance = {"iip3_dbm": 0.01, "iip3_window1_dbm": 0.01, "iip3_window2_dbm": 0.01,
+                 "ic_tone1_ma": 1e-3 * 0.743, "ic_tone2_ma": 1e-3 * 0.743}
+    return {name: (figures.get(name), value) for name, value in expected.items()
+            if figures.get(name) is None or abs(figures[name] - value) > tolerance.get(name, 2e-4)}
+
+
+def test_standin_hand_values():
+    figures = standin_figures()
+    assert figures["iip3_dbm"] == pytest.approx(-10.041, abs=1e-3)
+    assert figures["vce_q1_max_v"] == pytest.approx(1.4693, abs=1e-4)
+    assert figures["vce_q2_max_v"] == pytest.approx(0.5474, abs=1e-4)
+
+
+def test_deck_on_standin(tmp_path):
+    decks.simulate("twotone", tmp_path, "standin.spice")
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = decks.figures(result.stdout)
+    assert set(figures) == set(standin_figures())
+    assert misses(figures) == {}
+    _, per_window = measure(read_waveforms(tmp_path / "twotone.dat"))
+    for window in per_window:
+        assert window["pin_dbm"] == pytest.approx([PIN_DBM, PIN_DBM], abs=0.01)
+
+
+@pytest.mark.parametrize("patch, sign", [
+    ("twotone_coll_from_vcc.patch", "vce_q2_max_v"),
+    ("twotone_q1_probe_repeated.patch", "ic_tone1_ma"),
+])
+def test_deck_test_catches_planted_bug(tmp_path, patch, sign):
+    # sign is the figure off its hand value, or the post script's message when it fails
+    decks.simulate("twotone", tmp_path, "standin.spice", patch=patch)
+    result = run_post(tmp_path)
+    if result.returncode == 0:
+        assert sign in misses(decks.figures(result.stdout))
+    else:
+        assert sign in result.stderr
+        assert not FIGURE.findall(result.stdout)
+
+
+def test_failed_run_leaves_no_data(tmp_path):
+    write(tmp_path / "twotone.dat", waves())
+    assert run_post(tmp_path).returncode == 0
+    decks.copy("twotone", tmp_path, "failing.spice")
+    decks.run(tmp_path)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+    assert not FIGURE.findall(result.stdout)
