@@ -11,12 +11,19 @@ from fulnar.spectrum import tone_amplitude
 from fulnar.wrdata import DataError, read
 
 DEVICES = ("q1", "q2", "qref")
+
+# TIMES OF THE DECK AND ITS READS
+# Typed here rather than taken from fulnar.function, so that a slip there moves the figures
 TONE_START = 600e-9
 OFF_END = 210e-9
+OFF_READS = (150e-9, 200e-9)
+IDLE_READS = (540e-9, 590e-9)
+GAIN_WINDOW = (650e-9, 700e-9)
 
 
 def bench_data(source=0.02, output=0.04, early_output=None, on=(0.9, 1.0, 0.8), off=(1.1, 0.9, 0.05),
-               off_moves=(0.0, 0.0, 0.0), drift=0.0, vce_drift=0.0, supply=4e-3, vcc=2.0, emitter=4e-3):
+               off_moves=(0.0, 0.0, 0.0), drift=0.0, vce_drift=0.0, supply=4e-3, vcc=2.0, emitter=4e-3,
+               reference=100e-6):
     """Waveforms of the function bench with known figures.
 
     Vce of Q1, Q2 and Qref is on[k] after the reference comes up and off[k] before it, where it
@@ -24,16 +31,16 @@ def bench_data(source=0.02, output=0.04, early_output=None, on=(0.9, 1.0, 0.8), 
     every Vce change by the share drift and vce_drift from the first idle read to the second.
     early_output is the output amplitude from the tone's start to the gain window.
     """
-    start, stop = function.GAIN_WINDOW
+    start, stop = GAIN_WINDOW
     coarse = np.arange(0, TONE_START, 1e-9)
     fine = np.arange(TONE_START, stop + 1e-15, 10e-12)
     t = np.concatenate((coarse, fine))
     tone = 2 * np.pi * function.TONE * t
     tone_on = t >= TONE_START
     is_off = t < OFF_END
-    first, second = function.IDLE_READS
+    first, second = IDLE_READS
     idle_slope = (t - first) / (second - first)
-    off_slope = (t - function.OFF_READS[1]) / (function.OFF_READS[1] - function.OFF_READS[0])
+    off_slope = (t - OFF_READS[1]) / (OFF_READS[1] - OFF_READS[0])
     vce = {}
     for device, on_value, off_value, move in zip(DEVICES, on, off, off_moves):
         vce[device] = np.where(is_off, off_value + move * off_slope, on_value * (1 + vce_drift * idle_slope))
@@ -46,7 +53,7 @@ def bench_data(source=0.02, output=0.04, early_output=None, on=(0.9, 1.0, 0.8), 
         "v(rfout)": np.where(tone_on, output_amplitude * np.sin(tone + 1.0), 0.0),
         "v(vcc)": np.full_like(t, vcc),
         "supply": supply * (1 + drift * idle_slope),
-        "reference": np.where(is_off, 0.0, 100e-6),
+        "reference": np.where(is_off, 0.0, reference),
         "emit": emit,
         "mid": emit + vce["q1"],
         "coll": emit + vce["q1"] + vce["q2"],
@@ -154,6 +161,13 @@ def test_idle_is_read_before_the_tone():
     assert function.IDLE_READS[1] < TONE_START
 
 
+@pytest.mark.parametrize("move", [0.002, -0.002])
+def test_lower_vce_may_move_within_the_share_of_the_highest(move):
+    # Qref moves by 4 percent of its own Vce but by 0.18 percent of the highest
+    figures = measure(bench_data(off=(1.1, 0.9, 0.05), off_moves=(0.0, 0.0, move)))
+    assert figures["vce_off_max_v"] == pytest.approx(1.1, abs=1e-9)
+
+
 # FAILURES
 
 @pytest.mark.parametrize("drift", [0.01, -0.01])
@@ -178,6 +192,12 @@ def test_supply_current_not_positive_fails(supply):
 def test_negative_supply_voltage_fails():
     with pytest.raises(MeasureError, match="supply voltage"):
         measure(bench_data(vcc=-2.0))
+
+
+@pytest.mark.parametrize("reference", [-100e-6, 0.0])
+def test_reference_current_not_positive_fails(reference):
+    with pytest.raises(MeasureError, match="reference current"):
+        measure(bench_data(reference=reference))
 
 
 def test_negative_emitter_current_fails():
@@ -303,7 +323,7 @@ def test_deck_on_standin(tmp_path):
     assert set(figures) == set(standin_figures())
     assert misses(figures) == {}
     data = read(tmp_path / "function.dat", COLUMNS)
-    source = tone_amplitude(data["time"], data["v(source)"], function.TONE, *function.GAIN_WINDOW)
+    source = tone_amplitude(data["time"], data["v(source)"], function.TONE, *GAIN_WINDOW)
     assert abs(source) == pytest.approx(SOURCE, rel=1e-3)
 
 

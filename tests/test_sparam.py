@@ -157,7 +157,8 @@ def test_garbled_file_fails(tmp_path, garble):
         sparam.two_port(path, 2.40e9, 2.48e9, 17)
 
 
-@pytest.mark.parametrize("frequency", [BAND[:-1], BAND + 5e6, BAND[::-1], np.linspace(2.40e9, 2.50e9, 17)])
+@pytest.mark.parametrize("frequency", [BAND[:-1], BAND + 5e6, BAND[::-1], np.linspace(2.40e9, 2.50e9, 17),
+                                       np.linspace(2.40e9, 2.48e9, 9)])
 def test_wrong_sweep_fails(tmp_path, frequency):
     write_wrdata(tmp_path / "band.txt", frequency, attenuator(frequency))
     with pytest.raises(MeasureError):

@@ -5,7 +5,7 @@ import pytest
 
 from tests import waveforms
 
-from fulnar.spectrum import SpectrumError, tone_amplitude
+from fulnar.spectrum import SpectrumError, slopes, tone_amplitude
 
 START = 200e-9
 STOP = 250e-9
@@ -28,6 +28,18 @@ def test_band_ends(frequency):
     a = tone_amplitude(t, v, frequency, START, STOP)
     assert abs(a) == pytest.approx(0.03, rel=1e-5)
     assert np.angle(a) == pytest.approx(0.7, abs=1e-5)
+
+
+@pytest.mark.parametrize("t", [[0.0, 1.0, 3.0, 4.0, 7.0], [0.0, 3.0, 4.0, 6.0, 6.5]])
+def test_slopes_of_a_parabola(t):
+    # The parabola through each point and its neighbours is the curve itself, at both ends too
+    t = np.array(t)
+    assert slopes(t, 0.5 * t**2 - 3 * t + 1) == pytest.approx(t - 3, abs=1e-12)
+
+
+def test_mean_of_a_parabola_from_the_first_point():
+    t = np.array([0.0, 1.0, 3.0, 4.0, 7.0])
+    assert tone_amplitude(t, t**2, 0, 0.0, 7.0) == pytest.approx(49 / 3, rel=1e-12)
 
 
 def test_sine_phase():
