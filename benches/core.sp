@@ -2,8 +2,8 @@
 
 * POWER-UP
 * The same ramps as the function bench: vcc first, then the 100 uA reference
-vcc vcc 0 pwl(0 0 10n {vdd})
-iref vcc feed pwl(0 0 200n 0 210n 100u)
+vcc vcc 0 pwl(0 0 100n {vdd})
+iref vcc feed pwl(0 0 300n 0 310n 100u)
 vref feed ibias 0
 
 * COIL TERMINALS RETURNED

@@ -2,13 +2,15 @@
 .include $ROOT/spice/fulnar.spice
 
 * POWER-UP
-* vcc comes up first with the reference off, so the ibias-off state settles and is read
-vcc vcc 0 pwl(0 0 10n {vdd})
-iref vcc ibias pwl(0 0 200n 0 210n 100u)
+* vcc comes up first with the reference off, so the ibias-off state settles and is read.
+* A 10 ns ramp outruns vb2, which Cb2 holds back through the divider, and puts 2 V across Q2
+* while it is off. No real supply is that fast, so vcc takes 100 ns.
+vcc vcc 0 pwl(0 0 100n {vdd})
+iref vcc ibias pwl(0 0 300n 0 310n 100u)
 
 * -30 DBM TONE FROM 50 OHM
 * 20 mV peak open circuit is 1 uW available from 50 ohm
-vsrc source 0 sin(0 20m 2.44e9 600n)
+vsrc source 0 sin(0 20m 2.44e9 700n)
 rsrc source rfin 50
 rload rfout 0 50
 
@@ -21,7 +23,7 @@ xdut rfin rfout vcc ibias 0 fulnar
 set num_threads=1
 shell rm -f function.dat
 * Steps of at most 25 ps keep the tone at 16 points a period for the DFT
-tran 100p 700n 0 25p uic
+tran 100p 800n 0 25p uic
 set wr_singlescale
 set wr_vecnames
 

@@ -21,12 +21,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* ONLY THE PORTS, THE HBT TERMINALS AND Q1'S CURRENT
+* ONLY THE PORTS, THE HBT TERMINALS AND THE CASCODE CURRENT
+* Q2 carries Q1's collector current. It is read from Q2 because the extracted core keeps the name
+* of the one cascode device but none for the twelve Q1 instances, which share all their nets.
 save v(source) v(rfout) v(xdut.xcore.mid) v(xdut.emit) v(xdut.coll) v(ibias) v(xdut.xcore.refe)
-save @q.xdut.xcore.xq1a.qnpn13g2[ic] @q.xdut.xcore.xq1b.qnpn13g2[ic] @q.xdut.xcore.xq1c.qnpn13g2[ic]
-save @q.xdut.xcore.xq1d.qnpn13g2[ic] @q.xdut.xcore.xq1e.qnpn13g2[ic] @q.xdut.xcore.xq1f.qnpn13g2[ic]
-save @q.xdut.xcore.xq1g.qnpn13g2[ic] @q.xdut.xcore.xq1h.qnpn13g2[ic] @q.xdut.xcore.xq1i.qnpn13g2[ic]
-save @q.xdut.xcore.xq1j.qnpn13g2[ic] @q.xdut.xcore.xq1k.qnpn13g2[ic] @q.xdut.xcore.xq1l.qnpn13g2[ic]
+save @q.xdut.xcore.xq2.qnpn13g2[ic]
 
 * A failed run must leave no waveform behind for the post script
 shell rm -f twotone.dat
@@ -41,21 +40,10 @@ option reltol=1e-5
 * 20 MHz grid. Points are kept from 199 ns so that the first window lies inside the data.
 tran 4p 300n 199n 4p
 
-* Q1 COLLECTOR CURRENT
+* CASCODE COLLECTOR CURRENT
 * The VBIC collector current leaves out part of the collector's charge current, so at 2.4 GHz
 * it reads about 2% below the terminal current.
-let ic_q1 = @q.xdut.xcore.xq1a.qnpn13g2[ic]
-let ic_q1 = ic_q1 + @q.xdut.xcore.xq1b.qnpn13g2[ic]
-let ic_q1 = ic_q1 + @q.xdut.xcore.xq1c.qnpn13g2[ic]
-let ic_q1 = ic_q1 + @q.xdut.xcore.xq1d.qnpn13g2[ic]
-let ic_q1 = ic_q1 + @q.xdut.xcore.xq1e.qnpn13g2[ic]
-let ic_q1 = ic_q1 + @q.xdut.xcore.xq1f.qnpn13g2[ic]
-let ic_q1 = ic_q1 + @q.xdut.xcore.xq1g.qnpn13g2[ic]
-let ic_q1 = ic_q1 + @q.xdut.xcore.xq1h.qnpn13g2[ic]
-let ic_q1 = ic_q1 + @q.xdut.xcore.xq1i.qnpn13g2[ic]
-let ic_q1 = ic_q1 + @q.xdut.xcore.xq1j.qnpn13g2[ic]
-let ic_q1 = ic_q1 + @q.xdut.xcore.xq1k.qnpn13g2[ic]
-let ic_q1 = ic_q1 + @q.xdut.xcore.xq1l.qnpn13g2[ic]
+let ic_cascode = @q.xdut.xcore.xq2.qnpn13g2[ic]
 
 * WAVEFORMS
 let source = v(source)
@@ -65,6 +53,6 @@ let emit = v(xdut.emit)
 let coll = v(xdut.coll)
 let ibias = v(ibias)
 let refe = v(xdut.xcore.refe)
-wrdata twotone.dat source rfout mid emit coll ibias refe ic_q1
+wrdata twotone.dat source rfout mid emit coll ibias refe ic_cascode
 .endc
 .end

@@ -10,11 +10,11 @@ from fulnar.spectrum import SpectrumError, tone_amplitude
 from fulnar.wrdata import DataError, read
 
 # TIMES OF THE FUNCTION BENCH
-# vcc is up at 10 ns, the reference ramps from 200 to 210 ns, the tone starts at 600 ns
-OFF_READS = (150e-9, 200e-9)
-# The idle state is read 10 ns before the tone, since a read at 600 ns interpolates into its first step
-IDLE_READS = (540e-9, 590e-9)
-GAIN_WINDOW = (650e-9, 700e-9)
+# vcc is up at 100 ns, the reference ramps from 300 to 310 ns, the tone starts at 700 ns
+OFF_READS = (250e-9, 300e-9)
+# The idle state is read 10 ns before the tone, since a read at 700 ns interpolates into its first step
+IDLE_READS = (640e-9, 690e-9)
+GAIN_WINDOW = (750e-9, 800e-9)
 TONE = 2.44e9
 
 # Two reads of a settled state agree within this share, of the highest Vce for the Vce reads

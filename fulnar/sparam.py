@@ -97,7 +97,7 @@ def measure(folder):
         "s11_db": worst_in_band(frequency, db(s11), BAND_START, BAND_STOP),
         "s21_db": float(db(at_frequency(frequency, s21, CENTRE))),
         "s12_db": float(db(at_frequency(frequency, s12, CENTRE))),
-        "s22_db": float(db(at_frequency(frequency, s22, CENTRE))),
+        "s22_db": worst_in_band(frequency, db(s22), BAND_START, BAND_STOP),
     }
     _, wide = two_port(folder / "wide.txt", WIDE_START, WIDE_STOP, WIDE_POINTS)
     figures["k_min"] = least(rollett_k(*wide), "K")

@@ -17,7 +17,7 @@ RESISTANCE = 50.0
 AGREEMENT_DB = 0.2
 
 FILE_NAME = "twotone.dat"
-COLUMNS = ("time", "source", "rfout", "mid", "emit", "coll", "ibias", "refe", "ic_q1")
+COLUMNS = ("time", "source", "rfout", "mid", "emit", "coll", "ibias", "refe", "ic_cascode")
 
 
 class TwoToneError(Exception):
@@ -83,10 +83,10 @@ def vce_peaks(waves, settle=SETTLE):
 
 
 def collector_tones(waves, windows=WINDOWS):
-    """Peak amplitude of Q1's collector current at each tone, the larger of the windows."""
+    """Peak amplitude of the cascode's collector current, which is Q1's, at each tone, the larger of the windows."""
     t = waves["time"]
     return [
-        max(abs(tone_amplitude(t, waves["ic_q1"], f, start, stop)) for start, stop in windows)
+        max(abs(tone_amplitude(t, waves["ic_cascode"], f, start, stop)) for start, stop in windows)
         for f in TONES
     ]
 

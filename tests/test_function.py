@@ -14,11 +14,11 @@ DEVICES = ("q1", "q2", "qref")
 
 # TIMES OF THE DECK AND ITS READS
 # Typed here rather than taken from fulnar.function, so that a slip there moves the figures
-TONE_START = 600e-9
-OFF_END = 210e-9
-OFF_READS = (150e-9, 200e-9)
-IDLE_READS = (540e-9, 590e-9)
-GAIN_WINDOW = (650e-9, 700e-9)
+TONE_START = 700e-9
+OFF_END = 310e-9
+OFF_READS = (250e-9, 300e-9)
+IDLE_READS = (640e-9, 690e-9)
+GAIN_WINDOW = (750e-9, 800e-9)
 
 
 def bench_data(source=0.02, output=0.04, early_output=None, on=(0.9, 1.0, 0.8), off=(1.1, 0.9, 0.05),
@@ -262,7 +262,7 @@ def test_nan_fails(tmp_path):
 
 def test_run_ending_early_fails():
     data = bench_data()
-    short = {name: values[data["time"] < 300e-9] for name, values in data.items()}
+    short = {name: values[data["time"] < 400e-9] for name, values in data.items()}
     with pytest.raises(MeasureError, match="outside the run"):
         measure(short)
 

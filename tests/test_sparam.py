@@ -186,6 +186,18 @@ def test_post_script_figures(tmp_path):
 
 
 @pytest.mark.parametrize("edge", [0, -1])
+def test_post_script_s22_worst_in_band(tmp_path, edge):
+    # 0.4 at one band edge and 0.3 at the other, 0.1 elsewhere: the worst is the 0.4 edge
+    s22 = np.full(17, 0.1, dtype=complex)
+    s22[edge], s22[-1 - edge] = 0.4, 0.3
+    write_wrdata(tmp_path / "band.txt", BAND, {"s_1_1": 0.1, "s_2_1": 4.0, "s_1_2": 0.01, "s_2_2": s22})
+    write_wrdata(tmp_path / "wide.txt", WIDE, attenuator(WIDE))
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["s22_db"] == pytest.approx(20 * np.log10(0.4), abs=1e-4)
+
+
+@pytest.mark.parametrize("edge", [0, -1])
 def test_post_script_delta_above_one_with_k_above_one(tmp_path, edge):
     # |Delta| = 2 at one end of the sweep and 1.5 at the other, K above 1 everywhere
     s21 = np.full(201, 0.5)

@@ -55,7 +55,7 @@ def waves(iip3_lower=-4.0, iip3_upper=-4.0, second_window_shift_db=0.0, t=None):
         "coll": 1.96 + 0.09 * np.cos(w1 * t + 1.0) + 0.08 * np.cos(w2 * t + 2.5),
         "ibias": np.full_like(t, 0.812),
         "refe": np.full_like(t, 0.003),
-        "ic_q1": 4e-3 + 0.6e-3 * np.cos(w1 * t + 0.5) + 0.45e-3 * np.cos(w2 * t - 0.5),
+        "ic_cascode": 4e-3 + 0.6e-3 * np.cos(w1 * t + 0.5) + 0.45e-3 * np.cos(w2 * t - 0.5),
     }
 
 
@@ -74,7 +74,7 @@ def unequal(pin_dbm, fundamental_dbm, product_dbm, ic_ma=((0.6, 0.45), (0.6, 0.4
     second = t >= 250e-9
     ic1 = np.where(second, ic_ma[1][0], ic_ma[0][0]) * 1e-3
     ic2 = np.where(second, ic_ma[1][1], ic_ma[0][1]) * 1e-3
-    data["ic_q1"] = 4e-3 + ic1 * np.cos(w1 * t + 0.5) + ic2 * np.cos(w2 * t - 0.5)
+    data["ic_cascode"] = 4e-3 + ic1 * np.cos(w1 * t + 0.5) + ic2 * np.cos(w2 * t - 0.5)
     return data
 
 
@@ -269,7 +269,7 @@ def test_post_fails_on_unreadable_bytes(tmp_path, garble):
     ("twotone_header_only.dat", "no data rows"),
     ("twotone_garbled.dat", "not numeric"),
     ("twotone_short_row.dat", "fields"),
-    ("twotone_missing_column.dat", "has no column ic_q1"),
+    ("twotone_missing_column.dat", "has no column ic_cascode"),
     ("twotone_nan.dat", "NaN"),
 ])
 def test_post_fails_on_bad_file(tmp_path, case, message):
@@ -283,7 +283,7 @@ def test_post_fails_on_bad_file(tmp_path, case, message):
 def test_reader_reads_case():
     data = read_waveforms(CASES / "twotone_good_rows.dat")
     assert data["time"] == pytest.approx([1.99e-07, 1.99004e-07, 1.99008e-07])
-    assert data["ic_q1"][1] == pytest.approx(5.2377e-03)
+    assert data["ic_cascode"][1] == pytest.approx(5.2377e-03)
     assert data["coll"][2] == pytest.approx(1.8196)
 
 
@@ -344,7 +344,7 @@ def test_deck_on_standin(tmp_path):
 
 @pytest.mark.parametrize("patch, sign", [
     ("twotone_coll_from_vcc.patch", "vce_q2_max_v"),
-    ("twotone_q1_probe_repeated.patch", "ic_tone1_ma"),
+    ("twotone_probe_q1a.patch", "ic_tone1_ma"),
 ])
 def test_deck_test_catches_planted_bug(tmp_path, patch, sign):
     # sign is the figure off its hand value, or the post script's message when it fails

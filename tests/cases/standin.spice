@@ -41,6 +41,7 @@ xq1i mid emit drive gnd standin_q1 share=9
 xq1j mid emit drive gnd standin_q1 share=10
 xq1k mid emit drive gnd standin_q1 share=11
 xq1l mid emit drive gnd standin_q1 share=12
+xq2 drive gnd standin_q2
 .ends standin_core
 
 * Instance k carries k/78 of the drive, so that a repeated or missing probe changes the sum.
@@ -50,3 +51,12 @@ bbase gnd b i={share/78}*1e-5*v(drive)
 qnpn13g2 c b e standin_npn
 .model standin_npn npn bf=100 is=1e-16
 .ends standin_q1
+
+* Q2 as a probe alone: its npn carries the sum of the Q1 currents from a source of its own, so the
+* supply current and every node voltage stay as they are without it.
+.subckt standin_q2 drive gnd
+vcollector collector gnd 1
+bbase gnd b i=1e-5*v(drive)
+qnpn13g2 collector b gnd standin_npn
+.model standin_npn npn bf=100 is=1e-16
+.ends standin_q2
