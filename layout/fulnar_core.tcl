@@ -1,4 +1,4 @@
-# Units are um. The HBT row lies along y = 0, the bias and input parts below it, the cascode, output and supply parts above.
+# Units are um
 # Magic runs in build/layout, where npn13g2.py has written the transistor cells.
 
 drc off
@@ -220,11 +220,11 @@ rect metal2 98.5 10.1 100 $y2
 stack 98.6 10.1 99.9 10.9 1 2
 
 # BIAS
-# Rref (842 um) in sixteen equal segments beside Rb, all 0.5 um wide and upright, so that the two track
+# Rref (236 um) in four equal segments beside Rb, all 0.5 um wide and upright, so that the two track
 set top -20.0
-set length [expr {842.0 / 16}]
-lassign [meander rppd Rref 5 [expr {$top - $length - 0.86}] 0.5 $length 16 2.0] y1 y2
-lassign [resistor rppd Rb 37 [expr {$top - 19.2 - 0.86}] 0.5 19.2] x1 rb_bottom x2 y2
+set length [expr {236.0 / 4}]
+lassign [meander rppd Rref 5 [expr {$top - $length - 0.86}] 0.5 $length 4 2.0] y1 y2
+lassign [resistor rppd Rb 37 [expr {$top - 4.8 - 0.86}] 0.5 4.8] x1 rb_bottom x2 y2
 lassign [resistor rsil Rqe 0 [expr {$top - 5.2 - 0.7}] 2 5.2] x1 rqe_bottom x2 y2
 
 # ibias: Metal2 down the left side, then a Metal3 bus over the resistor tops to the left edge
@@ -243,8 +243,8 @@ stack 37 -19.8 38.2 -18.6 2 4
 rect metal4 37 -19.8 38.2 -4
 
 # refb and refe from the Qref row
-rect metal2 35 [expr {$top - 0.38}] 36 -13.5
-rect metal2 35 -14.5 157.5 -13.5
+rect metal2 11 [expr {$top - 0.38}] 12 -13.5
+rect metal2 11 -14.5 157.5 -13.5
 rect metal2 0.5 [expr {$top - 0.3}] 1.5 -11.5
 rect metal2 0.5 -12.5 146.5 -11.5
 

@@ -90,14 +90,14 @@ C {devices/lab_pin.sym} 980 -400 0 0 {name=l62 lab=refb}
 C {devices/lab_pin.sym} 1020 -370 0 1 {name=l63 lab=refe}
 C {devices/lab_pin.sym} 1020 -400 0 1 {name=l64 lab=gnd}
 T {RESISTORS} -40 -920 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=Rb w=0.5e-6 l=19.2e-6 model=rppd body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=Rb w=0.5e-6 l=4.8e-6 model=rppd body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 0 -830 0 0 {name=l65 lab=ibias}
 C {devices/lab_pin.sym} 0 -770 0 0 {name=l66 lab=base}
-T {10 k, base feed noise about 0.02 of F} 20 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -800 0 0 {name=Rref w=0.5e-6 l=842e-6 model=rppd body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+T {2.6 k. A larger Rb needs a larger Rref, whose spread capacitance makes the mirror loop ring at power-up} 20 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 -800 0 0 {name=Rref w=0.5e-6 l=236e-6 model=rppd body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 300 -830 0 0 {name=l67 lab=ibias}
 C {devices/lab_pin.sym} 300 -770 0 0 {name=l68 lab=refb}
-T {433 k = N Rb + (N+1) (1 + Rb / r_pi1) Vt / Iref, so Ic1 = 40 Iref at tt. The Rb / r_pi1 factor is the feedback of Rb on Q1 base current} 320 -760 0 0 0.2 0.2 {}
+T {120 k = N Rb + (N+1) (1 + Rb / r_pi1) Vt / Iref, so Ic1 = 40 Iref at tt. The Rb / r_pi1 factor is the feedback of Rb on Q1 base current} 320 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 600 -800 0 0 {name=Rqe w=2e-6 l=5.2e-6 model=rsil body=gnd spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 600 -830 0 0 {name=l69 lab=refe}
 C {devices/lab_pin.sym} 600 -770 0 0 {name=l70 lab=gnd}
