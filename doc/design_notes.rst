@@ -1,9 +1,11 @@
 Design notes
 ============
 
-fulnar is an npn13G2 cascode with inductive emitter degeneration. All figures
-here come from the schematic (xschem netlists with estimated wire loads), since
-the core is not drawn yet. Each figure names the run that made it.
+fulnar is an npn13G2 cascode with inductive emitter degeneration. The core is
+drawn (layout/fulnar_core.tcl) and every row of signoff/fulnar.toml simulates
+it from its extracted layout, capacitance only, with the three coils as lumped
+models. Each figure names the run that made it and says whether it comes from
+the extracted core or the schematic.
 
 Input device sizing
 -------------------
@@ -148,26 +150,95 @@ The chosen stage (Cex = 0.11 pF, w = l = 8.5 um) at the five corners:
      - 49.2
      - 99.4
 
+These tables come from the first landing's ``make sizing`` run on the
+schematic. The drawn core adds 77 fF between the base and emitter rails, so
+the drawn Cex is 40 fF (w = l = 5 um) and the two together keep the 0.11 pF
+of the tables.
+
 With the stage fT of 33.4 GHz, Le = 50 ohm / (2 pi fT) is 0.24 nH. The Le
-model's own resistance and the wiring move the best S11 to Le = 0.3 nH, which
-we use. Lg = 5.4 nH (83 ohm at 2.44 GHz) then tunes out the reactance of Cin
-and C_in and brings the source to Xopt.
+model's own resistance and the extracted wiring move the best S11 over the
+corners to Le = 0.37 nH, which we use. Lg = 5.3 nH (81 ohm at 2.44 GHz) then
+tunes out the reactance of Cin and C_in and brings the source to Xopt.
 
 Bias and headroom
 -----------------
 
 - Q1 runs at 33 uA a stripe from a mirror of three Nx=1 Qref instances, N = 40.
-- The rsil divider sets vb2 = 0.88 vcc. The cascode takes the larger share of
-  the supply because it carries the output swing.
-- Rbl (100 kohm rppd) from mid to gnd holds Vce1 near 1.26 V at fast_hot when
+- Rb is 2.6 kohm and Rref 120 kohm, which cancels the base current that the
+  mirror diverts and Rb's drop at any beta to first order. Rb was 10 kohm
+  until the layout showed the mirror loop ringing (see the design failures).
+- The rsil divider is eight equal 1.23 kohm units, one over seven, so vb2 is
+  0.875 vcc whatever the sheet resistance does. The cascode takes the larger
+  share of the supply because it carries the output swing.
+- Rbl (100 kohm rppd) from mid to gnd holds Vce1 near 1.25 V at fast_hot when
   vcc is up and ibias is off. Without it, Vce1 climbs past 1.58 V within 20 us
   and is still rising (a scratch transient at fast_hot, outside the benches).
+
+Output match
+------------
+
+Lc (6 nH, Q = 10) and Rsh (242 ohm) set about 190 ohm at coll, and the series
+Cout (0.86 pF) with the shunt Lc forms an L match down to the 50 ohm load. The
+match's Q is near 2, low enough that the MIM corners (10 percent) and the
+cascode's output capacitance keep S22 at or below -14.6 dB over 2.40 to
+2.48 GHz at every corner and crossing (extracted, signoff run of fulnar and
+make crossings).
+
+Layout
+------
+
+.. image:: fulnar_core_layout.png
+
+The core is 328 um by 214 um (70,200 um2). The picture is made by
+``make picture`` from the built GDS.
+
+- The twelve Q1 instances and the three Qref instances stand in one row at a
+  24 um pitch, all in one orientation, with Qref in the middle. The mirror
+  then sees the gradient and temperature of the amplifier it biases.
+- Rb and Rref are rppd, 0.5 um wide and upright, side by side. Rref is four
+  equal 59 um segments. The divider is eight equal rsil units.
+- MIMs over 30 um a side are arrays of equal units, since Magic's generator
+  stops there. LVS merges them.
+- One ground net taps the substrate through two ptap rows along the HBT row
+  and a strip down the left edge.
+- Every port and the probed nets base, mid, vb2 and refe are labelled on metal
+  in the top cell.
+
+``signoff run signoff/fulnar_core.toml`` passes DRC (kit deck, zero errors),
+LVS, extraction and the mirror row at every corner. The mirror row's bench
+(benches/core.sp) powers the core up alone with its coil terminals returned to
+vcc and gnd, and reads Ic1 / Iref of 42.23 at tt, 42.67 at slow_cold, 39.68 at
+slow_hot, 43.20 at fast_cold and 42.48 at fast_hot against 36 to 44 (extracted,
+same run). It reads about 5 percent above the amplifier's figure because emit
+returns straight to gnd, without the 0.57 ohm of Le that Rqe is sized to
+match.
+``make rules`` measures two of the kit's rules on the same GDS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - figure
+     - violations
+   * - LU.b, every part of an N+ area within 20 um of a tie
+     - 2.10 um worst, 16 N+ areas
+     - 0
+   * - wide-line space, Metal1 to Metal5 and TopMetal2
+     - 0.60 um on Metal5 beside lines over 10 um (18 pairs), 1.00 um on
+       Metal4 (1 pair)
+     - 0
+
+The extraction adds 107 fF from base to gnd, 101 fF from mid to gnd, 77 fF
+between base and emit and 64 fF between emit and mid, most of it from the
+310 um HBT row and its Metal4 rails. Against the schematic with no wire loads
+at tt, S21 fell by 0.7 dB, S11 rose by 2 dB and NF by 0.05 dB before Cex, Le
+and Lg were retuned (scratch runs of the sparam and noise benches).
 
 Results by corner
 -----------------
 
-From one ``signoff run signoff/fulnar.toml`` outside CI, on the schematic. The
-function bench's extra figures come from its post script output in that run.
+From one ``signoff run signoff/fulnar.toml`` outside CI, on the extracted
+core. The extra figures come from the post scripts' output in that run.
 
 .. list-table::
    :header-rows: 1
@@ -179,95 +250,103 @@ function bench's extra figures come from its post script output in that run.
      - fast_cold
      - fast_hot
    * - S21 (dB)
-     - 20.07
-     - 20.83
-     - 18.30
-     - 21.40
-     - 19.35
+     - 18.32
+     - 18.91
+     - 16.59
+     - 19.76
+     - 17.81
    * - worst S11 in band (dB)
-     - -16.62
-     - -16.41
-     - -11.80
-     - -13.99
-     - -12.44
-   * - S22 (dB)
-     - -10.52
-     - -13.22
-     - -13.20
-     - -7.75
-     - -7.77
+     - -19.13
+     - -20.63
+     - -13.95
+     - -14.49
+     - -14.17
+   * - worst S22 in band (dB)
+     - -19.63
+     - -14.79
+     - -14.68
+     - -17.15
+     - -17.22
+   * - S12 (dB)
+     - -63.5
+     - -63.2
+     - -61.9
+     - -65.1
+     - -64.0
    * - K min
-     - 43.8
-     - 33.8
-     - 40.3
-     - 47.7
-     - 56.2
+     - 37.1
+     - 29.6
+     - 32.7
+     - 43.2
+     - 46.5
+   * - largest abs(Delta)
+     - 0.971
+     - 0.971
+     - 0.965
+     - 0.975
+     - 0.973
    * - NF (dB)
-     - 1.20
-     - 1.02
-     - 1.66
-     - 0.84
-     - 1.34
+     - 1.38
+     - 1.15
+     - 1.86
+     - 0.98
+     - 1.56
    * - IIP3 (dBm)
-     - -8.68
-     - -7.72
-     - -8.39
-     - -8.94
-     - -9.09
+     - -6.91
+     - -6.17
+     - -6.77
+     - -6.98
+     - -7.33
    * - Vce peak, two-tone (V)
+     - 1.19
+     - 1.25
+     - 1.12
      - 1.29
-     - 1.34
-     - 1.18
-     - 1.42
-     - 1.24
-   * - Q1 collector current per tone (mA)
-     - 1.06
-     - 1.09
-     - 0.82
-     - 1.34
-     - 1.05
+     - 1.15
+   * - cascode collector current per tone (mA)
+     - 0.96
+     - 1.00
+     - 0.77
+     - 1.17
+     - 0.94
    * - Vce DC, highest (V)
-     - 1.09
-     - 1.10
      - 1.08
-     - 1.10
-     - 1.26
+     - 1.11
+     - 1.07
+     - 1.11
+     - 1.25
    * - Vce with ibias off, highest (V)
-     - 1.09
-     - 0.99
      - 1.08
-     - 1.09
-     - 1.26
+     - 1.00
+     - 1.07
+     - 1.08
+     - 1.25
    * - gain of a -30 dBm tone (dB)
-     - 19.99
-     - 20.70
-     - 18.17
-     - 21.42
-     - 19.35
+     - 18.24
+     - 18.79
+     - 16.47
+     - 19.73
+     - 17.78
    * - supply power (mW)
      - 8.62
      - 8.22
-     - 7.62
-     - 9.32
-     - 9.21
+     - 7.78
+     - 9.17
+     - 9.13
    * - Ic1 / Iref
      - 40.0
      - 40.1
-     - 37.7
-     - 40.2
-     - 40.7
+     - 38.6
+     - 39.5
+     - 40.3
 
-At fast_cold, the corner with the most gain, the two-tone waveforms of that run
-show coll swinging from 1.71 to 2.40 V, Q2's Vce from 0.77 to 1.42 V (its
-base-collector junction then forward by 0.14 V at the trough), mid moving by
-45 mV and Q1's collector current from 1.9 to 7.3 mA around its 4.4 mA bias.
-Q1's Vce stays between 0.94 and 0.99 V and Qref's at 0.84 V.
+The power row's 20 mismatch samples at tt lie from 8.10 to 9.39 mW, their gain
+from 17.98 to 18.62 dB and their highest DC Vce from 1.078 to 1.087 V (same
+run). K is above 29 and abs(Delta) below 0.976 at every corner, so the
+amplifier is unconditionally stable from 0.1 to 10 GHz. abs(Delta) and mu
+approach 1 at 0.1 GHz, where both AC-coupled ports reflect almost fully.
 
-The power row's 20 mismatch samples at tt lie from 8.30 to 8.96 mW (same run).
-mu min sits at 1.0001 to 1.0002 at every corner. It is reached at 0.1 GHz, where
-the AC-coupled output reflects almost fully, and is no sign of instability.
-
-Noise contributions at slow_hot, as shares of F - 1 = 0.467 (the noise bench's
+Noise contributions at slow_hot, as shares of F - 1 = 0.533 (the noise bench's
 run folder of that run, ``python3 -m fulnar.noise --contributions``):
 
 .. list-table::
@@ -277,28 +356,260 @@ run folder of that run, ``python3 -m fulnar.noise --contributions``):
      - share of F - 1
      - largest source
    * - Lg coil loss
-     - 43.8 %
+     - 37.7 %
      - thermal
-   * - Q2
-     - 19.2 %
-     - rbi
    * - Q1, twelve instances
-     - 28 %
+     - 25.7 %
      - collector shot
+   * - Q2
+     - 18.4 %
+     - rbi
    * - Rb
-     - 3.6 %
+     - 11.7 %
      - thermal
    * - Rsh
-     - 2.6 %
+     - 3.8 %
      - thermal
    * - all others
      - under 3 %
      -
 
-Q2's base resistance is the surprise. Its noise reaches the output because the
-twelve Q1 collectors load mid with their capacitance. A larger Q2 would lower
-rbi at the price of capacitance at coll. We keep it, since NF has 1.8 dB of room
-at slow_hot.
+Q2's base resistance matters because its noise reaches the output through the
+twelve Q1 collectors' capacitance at mid. Rb's share grew from 3.6 to 11.7
+percent when it fell from 10 to 2.6 kohm.
+
+Crossings
+---------
+
+``make crossings`` runs every bench once at six crossings of process,
+passives, supply and temperature (benches/crossings.toml, extracted core,
+outside CI). Slow HBTs take 1.9 V and fast HBTs 2.1 V, where each binds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - fast_hot_low
+     - slow_hot_high
+     - hbt_slow_passive_fast_cold
+     - hbt_slow_passive_fast_hot
+     - hbt_fast_passive_slow_cold
+     - hbt_fast_passive_slow_hot
+   * - process, HBT / res and cap
+     - ff / bcs
+     - ss / wcs
+     - ss, wcs / bcs
+     - ss, wcs / bcs
+     - ff, bcs / wcs
+     - ff, bcs / wcs
+   * - vcc (V), temperature (C)
+     - 1.9, 85
+     - 2.1, 85
+     - 1.9, -40
+     - 1.9, 85
+     - 2.1, -40
+     - 2.1, 85
+   * - S21 (dB)
+     - 17.74
+     - 16.68
+     - 18.32
+     - 16.01
+     - 20.41
+     - 18.47
+   * - worst S11 in band (dB)
+     - -14.27
+     - -14.29
+     - -23.00
+     - -14.82
+     - -16.52
+     - -16.10
+   * - worst S22 in band (dB)
+     - -17.24
+     - -14.67
+     - -17.61
+     - -17.69
+     - -14.70
+     - -14.61
+   * - S12 (dB)
+     - -63.8
+     - -62.0
+     - -62.7
+     - -61.5
+     - -65.6
+     - -64.4
+   * - K min
+     - 46.2
+     - 33.0
+     - 34.7
+     - 38.7
+     - 37.1
+     - 39.5
+   * - largest abs(Delta)
+     - 0.974
+     - 0.965
+     - 0.973
+     - 0.968
+     - 0.975
+     - 0.973
+   * - NF (dB)
+     - 1.56
+     - 1.84
+     - 1.16
+     - 1.88
+     - 0.95
+     - 1.51
+   * - IIP3 (dBm)
+     - -7.34
+     - -6.80
+     - -6.20
+     - -6.78
+     - -7.07
+     - -7.42
+   * - Vce peak, two-tone (V)
+     - 1.12
+     - 1.15
+     - 1.26
+     - 1.12
+     - 1.28
+     - 1.14
+   * - Vce DC, highest (V)
+     - 1.08
+     - 1.24
+     - 1.10
+     - 1.07
+     - 1.11
+     - 1.26
+   * - gain of a -30 dBm tone (dB)
+     - 17.71
+     - 16.55
+     - 18.24
+     - 15.92
+     - 20.35
+     - 18.41
+   * - supply power (mW)
+     - 8.17
+     - 8.66
+     - 8.20
+     - 7.75
+     - 9.18
+     - 9.18
+   * - Ic1 / Iref
+     - 40.0
+     - 38.7
+     - 39.3
+     - 37.9
+     - 40.3
+     - 41.1
+
+Every row holds at every crossing. Some crossings are worse than every
+configured corner, by small amounts:
+
+- HBTs slow with passives fast at 85 C gives the least S21 (16.01 dB against
+  16.59 at slow_hot), the least gain (15.92 against 16.47 dB), the most NF
+  (1.88 against 1.86 dB) and the least Ic1 / Iref (37.9).
+- HBTs fast with passives slow at 85 C gives the least IIP3 (-7.42 against
+  -7.33 dBm at fast_hot) and the highest DC Vce (1.259 against 1.253 V).
+
+None of them comes near a limit, so we keep the five configured corners.
+
+Mismatch
+--------
+
+``make mismatch`` runs the function bench at tt with 200 fixed-seed mismatch
+samples (extracted core, outside CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - mean
+     - sigma
+     - least
+     - greatest
+   * - Ic1 / Iref
+     - 40.24
+     - 1.60
+     - 36.68
+     - 44.61
+   * - gain (dB)
+     - 18.28
+     - 0.18
+     - 17.87
+     - 18.84
+   * - supply power (mW)
+     - 8.66
+     - 0.32
+     - 7.95
+     - 9.53
+   * - highest DC Vce (V)
+     - 1.083
+     - 0.003
+     - 1.074
+     - 1.090
+
+The sigma of Ic1 / Iref is 4.0 percent, below the plan's 6.5 percent. Rb
+degenerates Q1's bias against Vbe mismatch by 1 + Rb / r_pi1, so the sigma
+was 2.2 percent with the 10 kohm Rb (make mismatch on the schematic before the
+layout) and rose with the smaller Rb. The highest sample, 9.53 mW, leaves
+2.5 mW to the power limit.
+
+Power-up
+--------
+
+The function bench ramps vcc in 100 ns, then the reference in 10 ns. With the
+first landing's 10 ns vcc ramp, Cb2 held vb2 back through the divider's
+1.1 kohm, Q2 stayed off with mid at ground, and Q2's Vce reached 2.01 V at
+fast_hot (above 1.6 V for 6.5 ns), 1.87 V at slow_cold (7.6 ns) and 1.88 V at
+slow_hot (9.0 ns). With the 100 ns ramp Q2 peaks at 1.03, 1.18 and 1.09 V
+(scratch runs of the function deck at those corners, schematic with estimated
+wire loads). No real
+supply rises in 10 ns, so we slowed the ramp rather than argue the excursion
+away, and the datasheet will state the ramp. The off phase grew by 100 ns so
+that the ibias-off state still settles at slow_hot.
+
+Operating point at 85 C
+-----------------------
+
+At 85 C the npn13G2 self-heating network logs "The temperature limiting
+function received NaN" while sparam, noise and twotone find their operating
+point. That point equals the settled power-up transient. With the noise deck's
+``.op`` against the function bench's idle read (scratch runs, schematic with
+estimated wire loads, before the layout):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - net
+     - operating point (V)
+     - transient (V)
+   * - slow_hot
+     - mid
+     - 0.85114
+     - 0.8511
+   * - slow_hot
+     - ibias
+     - 0.83498
+     - 0.8350
+   * - slow_hot
+     - coll
+     - 1.86663
+     - 1.8666
+   * - fast_hot
+     - mid
+     - 1.05953
+     - 1.0595
+   * - fast_hot
+     - ibias
+     - 0.72364
+     - 0.7236
+   * - fast_hot
+     - coll
+     - 2.06409
+     - 2.0641
+
+They agree within 0.1 mV, so the warning is known and harmless. No nodeset is
+set in the benches.
 
 Design failures
 ---------------
@@ -340,6 +651,62 @@ IIP3 depends on the solver tolerance
    with the step. The bench sets reltol = 1e-5 for its own run, where the spread
    is about 0.03 dB.
 
+Output not matched at the fast corners
+   S22 was -7.7 dB at fast_cold and fast_hot (-10.5 dB at tt; schematic,
+   signoff run of the first landing), with Zout near 36 - j35 ohm. The output
+   tank had been tuned for the gain peak, not for 50 ohm. We swept Lc, Rsh and
+   Cout at the five corners (60 points, scratch runs of the sparam deck) and
+   took Rsh = 242 ohm and Cout = 0.86 pF, which lower the match's Q. S22 is
+   now -14.7 dB or better over the band at every corner and S21 about 1 dB
+   lower.
+
+Drawn rails detuned the input
+   The extracted core put 77 fF between base and emit and 107 fF from base to
+   gnd, which moved Ropt and Re(Zin). S11 reached -10.9 dB at slow_hot, missing
+   the -12 dB stretch row (sparam bench on the extracted core). We cut Cex from
+   0.11 pF to 40 fF, so that Cex and the rails together keep the sized 0.11 pF,
+   raised Le from 0.33 to 0.37 nH and cut Lg from 5.4 to 5.3 nH (scratch sweep
+   of the extracted sparam and noise decks). S11 is now -13.95 dB or better and
+   NF improved by 0.03 to 0.05 dB.
+
+Mirror loop rang at power-up
+   On the extracted core the function bench failed at fast_cold, since the
+   idle current still moved (4.575 then 4.464 mA, signoff run). A 3 us run
+   showed ibias ringing with a period near 250 ns after the reference came
+   on. Qref is diode connected through Rref, so ibias, Rref and Qref form a
+   loop, and the spread capacitance of Rref (433 kohm in sixteen segments, the
+   kit's model capacitance of each segment's ends and the wiring at each join)
+   adds delay to it. The schematic's one 842 um device lumps that capacitance
+   at its ends and settled cleanly, and the same schematic with Rref split
+   into sixteen segments rang (scratch runs of the function deck at
+   fast_cold). We cut Rb from 10 to 2.6 kohm, which lets Rref fall to
+   120 kohm in four segments. The idle current now settles within 200 ns of
+   the reference at every corner. NF rose by 0.11 to 0.18 dB and the sigma of
+   Ic1 / Iref from 2.2 to 4.0 percent.
+
+Two-tone probes lost under extraction
+   The two-tone bench summed Q1's collector current over twelve device names,
+   and the extracted netlist keeps no name for HBTs that share all their nets.
+   The bench now reads Q2's collector current, which carries Q1's, from the
+   one cascode device, whose name extraction keeps.
+
+Layout traps
+   - Magic's device generator lost the first instance when no box was drawn,
+     and does not put an array's lower-left corner at the box, so each device
+     is moved into place after it is made.
+   - Substrate contacts drawn with no diffusion around them broke Cnt.c and
+     Cnt.g2, so pSD diffusion now surrounds them by 0.1 um.
+   - A Metal5 bar that only touched the MIM arrays' tabs left a 0.3 um gap
+     (M5.f), so the bar runs 0.3 um into the plates.
+   - Magic's TopVia1 leaves too little TopMetal1 around the cut (TV1.d), so the
+     via stack draws TopMetal1 0.5 um wider.
+   - TopMetal1 bars at an array's edge stood 1.1 um from the plates (TM1.b), so
+     they stand 0.6 um further out with short straps.
+   - The generator rounds 26.665 um to 26.67 um, which left 5 nm slivers, so
+     the units are 26.67 um.
+
+
+
 Flow notes
 ----------
 
@@ -351,17 +718,17 @@ Flow notes
 - The npn13G2 self-heating network can send Newton to a NaN temperature at
   85 C. ngspice recovers by gmin stepping, and the sizing bench sets a nodeset
   on the thermal nodes.
+- The core's npn13G2 cells come from the kit's KLayout PCell
+  (layout/npn13g2.py) and are read into Magic with ``gds readonly true``.
+  layout/extblock.py adds the EXTBlock layer over each rppd after Magic writes
+  the GDS.
+- ``signoff`` labels every row of signoff/fulnar.toml "schematic" in its
+  table, because the coils have no layout. The run folders' cells.spice holds
+  the extracted core (its 151 wiring capacitors and renamed devices).
 
 Not run yet
 -----------
 
-- The crossings of the corners (fast and hot at 1.9 V, passives against HBTs).
 - The IM3 slope from -45 to -25 dBm per tone.
-- A 200-sample run of the Ic1 spread.
-
-Known limits
-------------
-
-- The two-tone bench reads Q1's collector current from the schematic's device
-  names (@q.xdut.xcore.xq1a.qnpn13g2[ic] and so on), which an extracted netlist
-  renames.
+- Mismatch of the core's own mirror row (signoff/fulnar_core.toml), which runs
+  at the five corners without samples.

@@ -7,7 +7,7 @@ ngspice run on the resistor noise temperature (finding 9). Every finding below
 was accepted and the plan carries its fix. A second reading of the plan found
 two more cases (11 and 12), which were then checked by simulation here. A
 review of the first landing, with the schematic's corner runs in hand, found
-cases 13 to 18.
+cases 13 to 18, and the first extraction case 19.
 
 No limit was eased for any fix.
 
@@ -127,7 +127,7 @@ Findings
      - medium
      - Rsh cut from 346 to 242 ohm, which lowers the Q of the output L match
        so that the MIM corners move it less, and Cout raised from 0.6 to
-       0.86 pF. S22 is now at most -15 dB over 2.40 to 2.48 GHz at every
+       0.86 pF. S22 is now at most -14.7 dB over 2.40 to 2.48 GHz at every
        corner. S21 fell by about 1 dB.
      - row s22 of signoff configuration fulnar (project row, at most -10 dB
        over the band, every corner)
@@ -172,6 +172,20 @@ Findings
        HBTs against passives in both directions at both temperature ends)
        could be worse than every configured corner.
      - medium
-     - None needed. Every row holds at the six crossings with the same
-       margins as at the configured corners.
-     - make crossings (design notes)
+     - The case held but binds no row. HBTs slow with passives fast at 85 C
+       gives the least S21 (16.0 dB) and gain (15.9 dB), HBTs fast with
+       passives slow at 85 C the least IIP3 (-7.4 dBm), each a little worse
+       than every configured corner and far inside its limit. We keep the
+       five corners.
+     - make crossings (design notes, extracted core)
+   * - 19
+     - On the extracted core the mirror loop (ibias, Rref, Qref) rings for
+       about 500 ns after the reference comes on at fast_cold, so the idle
+       current still moves when the function bench reads it. The 433 kohm
+       Rref drawn in sixteen segments spreads its capacitance along the loop.
+     - high
+     - Rb cut from 10 to 2.6 kohm, so that Rref falls to 120 kohm in four
+       segments. This changes finding 4's Rb. NF rises by 0.11 to 0.18 dB and
+       stays 1.6 dB inside the limit at slow_hot.
+     - function bench at every corner on the extracted core, rows vce_dc and
+       function (signoff configuration fulnar)
