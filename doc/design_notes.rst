@@ -340,6 +340,13 @@ core. The extra figures come from the post scripts' output in that run.
      - 39.5
      - 40.3
 
+At fast_cold, the corner with the most gain, the two-tone waveforms of that run
+show coll swinging from 1.84 to 2.27 V around 2.06 V and Q2's Vce from 0.90 to
+1.29 V. Its base-collector junction just reaches zero bias at the trough, where
+vb2 sits at 1.84 V. mid moves by 39 mV, Q1's Vce stays between 0.93 and
+0.98 V, and the cascode's collector current swings from 2.1 to 6.8 mA around
+its 4.1 mA bias.
+
 The power row's 20 mismatch samples at tt lie from 8.10 to 9.39 mW, their gain
 from 17.98 to 18.62 dB and their highest DC Vce from 1.078 to 1.087 V (same
 run). K is above 29 and abs(Delta) below 0.976 at every corner, so the
