@@ -162,9 +162,9 @@ Findings
      - twotone bench on the extracted core (signoff configuration fulnar)
    * - 17
      - Rollett K above 1 alone does not prove unconditional stability, which
-       needs |Delta| below 1 as well.
+       needs abs(Delta) below 1 as well.
      - medium
-     - The sparam bench prints the largest |Delta| from 0.1 to 10 GHz.
+     - The sparam bench prints the largest abs(Delta) from 0.1 to 10 GHz.
      - row delta of signoff configuration fulnar (project row, below 1 at
        every corner); tests/test_sparam.py
    * - 18
