@@ -51,6 +51,13 @@ def simulate(bench, folder, standin, temp=None, patch=None):
     return result
 
 
+def post_after_failed_run(bench, folder, post_script):
+    """The post script's result once the bench's deck has run on a stand-in whose every analysis fails."""
+    copy(bench, folder, "failing.spice")
+    run(folder)
+    return post_script()
+
+
 def post(bench, folder, cwd=ROOT):
     """The bench's post script on folder, or with SIGNOFF_DIR unset when folder is None."""
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}

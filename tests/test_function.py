@@ -346,9 +346,7 @@ def test_deck_test_catches_planted_bug(tmp_path, patch, sign):
 def test_failed_run_leaves_no_data(tmp_path):
     write(tmp_path / "function.dat", bench_data())
     assert decks.post("function", tmp_path).returncode == 0
-    decks.copy("function", tmp_path, "failing.spice")
-    decks.run(tmp_path)
-    result = decks.post("function", tmp_path)
+    result = decks.post_after_failed_run("function", tmp_path, lambda: decks.post("function", tmp_path))
     assert result.returncode != 0
     assert "missing" in result.stderr
     assert result.stdout == ""

@@ -225,9 +225,7 @@ def test_pad_contributions(tmp_path):
 def test_failed_run_fails_the_post_script(tmp_path):
     write_raw(tmp_path / "noise.raw", spectrum(excess=1))
     assert post([], tmp_path).returncode == 0
-    decks.copy("noise", tmp_path, "failing.spice")
-    decks.run(tmp_path)
-    result = post([], tmp_path)
+    result = decks.post_after_failed_run("noise", tmp_path, lambda: post([], tmp_path))
     assert result.returncode != 0
     assert "not the noise summary" in result.stderr
     assert result.stdout == ""

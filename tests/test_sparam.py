@@ -286,9 +286,7 @@ def test_deck_on_unequal_two_port(tmp_path):
 def test_failed_run_leaves_no_data(tmp_path):
     write_good(tmp_path)
     assert post(tmp_path).returncode == 0
-    decks.copy("sparam", tmp_path, "failing.spice")
-    decks.run(tmp_path)
-    result = post(tmp_path)
+    result = decks.post_after_failed_run("sparam", tmp_path, lambda: post(tmp_path))
     assert result.returncode != 0
     assert "missing" in result.stderr
     assert result.stdout == ""

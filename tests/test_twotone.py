@@ -360,9 +360,7 @@ def test_deck_test_catches_planted_bug(tmp_path, patch, sign):
 def test_failed_run_leaves_no_data(tmp_path):
     write(tmp_path / "twotone.dat", waves())
     assert run_post(tmp_path).returncode == 0
-    decks.copy("twotone", tmp_path, "failing.spice")
-    decks.run(tmp_path)
-    result = run_post(tmp_path)
+    result = decks.post_after_failed_run("twotone", tmp_path, lambda: run_post(tmp_path))
     assert result.returncode != 0
     assert "missing" in result.stderr
     assert not FIGURE.findall(result.stdout)
