@@ -3,15 +3,16 @@ import concurrent.futures
 import csv
 import math
 import os
-import re
 import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from fulnar import extract, model
 from fulnar import noiseparams as npar
+from fulnar.deck import BenchError, read_results, render, single
+from fulnar.deck import run_deck as run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH_DIR = ROOT / "benches" / "sizing"
@@ -84,27 +85,10 @@ class Point:
         return 50.0 * 120.0 / self.stripes
 
 
-class BenchError(Exception):
-    pass
-
-
 # DECKS
 
 def number(value):
     return float(f"{value:.12g}")
-
-
-def render(template, values):
-    text = template
-    for key, value in values.items():
-        marker = f"@{key}@"
-        if marker not in text:
-            raise BenchError(f"template has no placeholder {marker}")
-        text = text.replace(marker, str(value))
-    left = re.findall(r"@[A-Z_]+@", text)
-    if left:
-        raise BenchError(f"unfilled placeholders: {sorted(set(left))}")
-    return text
 
 
 def read_template(name):
@@ -171,7 +155,7 @@ def twoport_deck(point, run_dir):
     result = run_dir / f"{point.name}.out"
     r_source = number(point.reference_impedance)
     l_source = number(point.reference_impedance / OMEGA)
-    values = common_values(point, point.name, result, 5)
+    values = common_values(point, point.name, result, 6)
     values.update({
         "R_SHUNT": f"{R_SHUNT:.12g}",
         "R_SOURCE": f"{r_source:.12g}",
@@ -230,82 +214,8 @@ def norton():
 
 # RUNS
 
-ALLOWED_LOG = [re.compile(p) for p in (
-    r"^Circuit: ",
-    r"^Doing analysis at TEMP = [-\d.]+ and TNOM = [-\d.]+$",
-    r"^Using SPARSE [\d.]+ as Direct Linear Solver$",
-    r"^No\. of Data Rows : \d+$",
-    r"^Note: No compatibility mode selected!$",
-    r"^Note: Simulation executed from \.control section\s*$",
-)]
-
-RESULT_LINE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
-
-
-def read_results(path):
-    """Parse "name = value" lines into lists of floats, in file order."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"missing result file {path}")
-    values = {}
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        match = RESULT_LINE.match(line.strip())
-        if not match:
-            raise BenchError(f"{path.name}: unparsed line {line!r}")
-        try:
-            value = float(match.group(2))
-        except ValueError as exc:
-            raise BenchError(f"{path.name}: bad number in {line!r}") from exc
-        if not math.isfinite(value):
-            raise BenchError(f"{path.name}: non-finite value in {line!r}")
-        values.setdefault(match.group(1), []).append(value)
-    if values.get("complete") != [1.0]:
-        raise BenchError(f"{path.name}: run did not complete")
-    return values
-
-
-def single(values, key, source):
-    found = values.get(key)
-    if not found:
-        raise BenchError(f"{source}: missing {key}")
-    if len(found) != 1:
-        raise BenchError(f"{source}: {key} given {len(found)} times")
-    return found[0]
-
-
-def check_log(text, source):
-    for line in text.splitlines():
-        line = line.strip()
-        if line and not any(p.match(line) for p in ALLOWED_LOG):
-            raise BenchError(f"{source}: ngspice said {line!r}")
-
-
 def run_deck(name, deck, result, run_dir):
-    deck_path = run_dir / f"{name}.sp"
-    log_path = run_dir / f"{name}.log"
-    for path in (result, log_path):
-        path.unlink(missing_ok=True)
-    deck_path.write_text(deck)
-    try:
-        process = subprocess.run(
-            ["ngspice", "-b", "-o", log_path.name, deck_path.name],
-            cwd=run_dir, capture_output=True, text=True, timeout=RUN_TIMEOUT,
-            stdin=subprocess.DEVNULL,
-        )
-    except subprocess.TimeoutExpired as exc:
-        raise BenchError("ngspice timed out") from exc
-    if process.returncode != 0:
-        log = log_path.read_text().strip() if log_path.is_file() else ""
-        detail = (process.stderr.strip() or log)[-300:].replace("\n", " | ")
-        raise BenchError(f"ngspice exit {process.returncode}: {detail}")
-    if process.stderr.strip():
-        raise BenchError(f"ngspice stderr: {process.stderr.strip()[-300:]}")
-    if not log_path.is_file():
-        raise BenchError("missing log")
-    check_log(log_path.read_text(), "log")
-    return read_results(result)
+    return run_ngspice(name, deck, result, run_dir, timeout=RUN_TIMEOUT)
 
 
 def check_bias(values, point, copies, source):
@@ -325,7 +235,7 @@ def check_bias(values, point, copies, source):
 
 def evaluate_twoport(point, values, sources):
     source = point.name
-    check_bias(values, point, 5, source)
+    check_bias(values, point, 6, source)
     z_short, g_short = thevenin(0.0)
     y_open, g_open = norton()
     z_res, g_res = thevenin(complex(sources["r_source"], 0.0))
@@ -353,6 +263,15 @@ def evaluate_twoport(point, values, sources):
     if ib <= 0.0:
         raise BenchError(f"{source}: base current {ib:.3g} A is not positive")
     corner = CORNERS[point.corner]
+
+    # HYBRID-PI AND THE NFMIN EQUATION
+    h11 = complex(single(values, "h11_re", source), single(values, "h11_im", source))
+    y12 = complex(single(values, "y12_re", source), single(values, "y12_im", source))
+    try:
+        found = extract.device(ic, ib, h11, h21, y12, model.kelvin(corner.temperature), FREQUENCY)
+    except extract.ExtractionError as exc:
+        raise BenchError(f"{source}: {exc}") from exc
+    hybrid = found.device
     return {
         "section": point.section,
         "name": point.name,
@@ -370,6 +289,10 @@ def evaluate_twoport(point, values, sources):
         "ft_mag_ghz": FREQUENCY * abs(h21) / 1e9,
         "nfmin_db": params.nfmin_db,
         "fmin": params.fmin,
+        "rb_ohm": hybrid.rb,
+        "ideality": hybrid.ideality,
+        "cmu_ff": hybrid.cmu * 1e15,
+        "nfmin_equation_db": model.db(model.fmin_equation(hybrid, FREQUENCY)),
         "rn_ohm": params.rn,
         "ropt_ohm": params.ropt,
         "xopt_ohm": params.xopt,
@@ -436,6 +359,7 @@ def summarize_check(rows, nfmin_db):
 COLUMNS = [
     "section", "name", "corner", "temperature_c", "devices", "stripes", "cex_pf",
     "ic_ma", "density_ua", "vbe_v", "heating_k", "beta", "ft_ghz", "ft_mag_ghz", "nfmin_db", "fmin",
+    "rb_ohm", "ideality", "cmu_ff", "nfmin_equation_db",
     "rn_ohm", "ropt_ohm", "xopt_ohm", "stripes_x_ropt_ohm", "nf50_db", "gopt_ms", "bopt_ms",
     "sv_v2_hz", "si_a2_hz", "c_re", "c_im",
 ]
@@ -465,6 +389,8 @@ DEVICE_FIELDS = [
     ("beta", "beta", "{:.0f}"),
     ("fT GHz", "ft_ghz", "{:.1f}"),
     ("NFmin dB", "nfmin_db", "{:.3f}"),
+    ("eq. (1) dB", "nfmin_equation_db", "{:.3f}"),
+    ("rb ohm", "rb_ohm", "{:.2f}"),
     ("Rn", "rn_ohm", "{:.1f}"),
     ("Ropt", "ropt_ohm", "{:.1f}"),
     ("Xopt", "xopt_ohm", "{:.1f}"),
@@ -482,6 +408,8 @@ STAGE_FIELDS = [
     ("beta", "beta", "{:.0f}"),
     ("fT GHz", "ft_ghz", "{:.1f}"),
     ("NFmin dB", "nfmin_db", "{:.3f}"),
+    ("eq. (1) dB", "nfmin_equation_db", "{:.3f}"),
+    ("rb ohm", "rb_ohm", "{:.2f}"),
     ("Rn", "rn_ohm", "{:.2f}"),
     ("Ropt", "ropt_ohm", "{:.2f}"),
     ("Xopt", "xopt_ohm", "{:.2f}"),

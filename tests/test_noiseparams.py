@@ -246,17 +246,21 @@ def test_phase_convention_of_cross_spectrum():
 
 # BENCH RESULTS
 
-from fulnar import sizing  # noqa: E402
+from fulnar import deck, model, sizing  # noqa: E402
 
 
-def fake_twoport_values(point, sources, spectra, beta=800.0, ft=40e9):
+def fake_twoport_values(point, sources, spectra, beta=800.0, ft=40e9, rb=3.0, cmu=20e-15):
     sv, si, cross = spectra
     z_short, g_short = sizing.thevenin(0.0)
     y_open, g_open = sizing.norton()
     z_res, g_res = sizing.thevenin(complex(sources["r_source"], 0.0))
     z_ind, g_ind = sizing.thevenin(complex(0.0, sizing.OMEGA * sources["l_source"]))
     norton_density = si + abs(y_open) ** 2 * sv + 2 * (y_open * cross).real
-    h21 = 1 / complex(1 / beta, sizing.FREQUENCY / ft)
+    temperature = model.kelvin(sizing.CORNERS[point.corner].temperature)
+    device = model.Device(rb, beta, ft, point.current, temperature, cmu=cmu)
+    h21 = device.beta_at(sizing.FREQUENCY)
+    h11 = device.h11(sizing.FREQUENCY)
+    y12 = complex(0.0, -2 * math.pi * sizing.FREQUENCY * cmu)
     values = {
         "search_steps": [5.0], "search_error": [1e-7], "vbe_final": [0.76],
         "ib1": [point.current / beta], "ib5": [point.current / beta], "heating": [0.5],
@@ -264,9 +268,10 @@ def fake_twoport_values(point, sources, spectra, beta=800.0, ft=40e9):
         "density_open": [norton_density / abs(g_open) ** 2],
         "density_resistive": [npar.source_noise(*spectra, z_res) / abs(g_res) ** 2],
         "density_inductive": [npar.source_noise(*spectra, z_ind) / abs(g_ind) ** 2],
-        "h21_re": [h21.real], "h21_im": [h21.imag], "complete": [1.0],
+        "h21_re": [h21.real], "h21_im": [h21.imag], "h11_re": [h11.real], "h11_im": [h11.imag],
+        "y12_re": [y12.real], "y12_im": [y12.imag], "complete": [1.0],
     }
-    for k in range(1, 6):
+    for k in range(1, 7):
         values[f"ic{k}"] = [point.current]
     return values
 
@@ -283,8 +288,11 @@ def test_bench_assembly_recovers_ladder(tmp_path):
     assert row["xopt_ohm"] == approx(-25.0, abs=1e-4)
     assert row["ropt_ohm"] == approx(33.166248, abs=1e-4)
     assert row["nfmin_db"] == approx(2.702886, abs=1e-5)
-    assert row["ft_ghz"] == approx(40.0, rel=1e-9)
+    assert row["ft_ghz"] == approx(40.0, rel=1e-3)
     assert row["beta"] == approx(800.0, rel=1e-12)
+    assert row["rb_ohm"] == approx(3.0, rel=1e-6)
+    assert row["cmu_ff"] == approx(20.0, rel=1e-9)
+    assert row["ideality"] == approx(1.0, rel=1e-6)
     assert row["stripes_x_ropt_ohm"] == approx(120 * 33.166248, rel=1e-5)
 
 
@@ -352,7 +360,7 @@ def test_log_check():
     good = ("Circuit: * noise parameters and h21 of stage_tt\n"
             "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
             "Using SPARSE 1.3 as Direct Linear Solver\n\nNo. of Data Rows : 1\n")
-    sizing.check_log(good, "good")
+    deck.check_log(good, "good")
     for bad in (
         "Error: no data saved for Noise analysis; analysis not run",
         "Warning: singular matrix:  check node s2",
@@ -361,7 +369,7 @@ def test_log_check():
         "Using KLU as Direct Linear Solver",
     ):
         with pytest.raises(sizing.BenchError):
-            sizing.check_log(good + bad + "\n", "bad")
+            deck.check_log(good + bad + "\n", "bad")
 
 
 def test_render_placeholders():

@@ -65,7 +65,7 @@ lc4 g4 c4 @L_CHOKE@
 co4 c4 o4 @C_BLOCK@
 ro4 o4 0 50 noisy=0
 
-* H21 WITH COLLECTOR SHORTED
+* H21 AND H11 WITH COLLECTOR SHORTED
 is5 0 s5 dc 0 ac 1
 rs5 s5 0 @R_SHUNT@ noisy=0
 cs5 s5 m5 @C_BLOCK@
@@ -75,11 +75,19 @@ vbb5 m5 b5 0
 x5 c5 b5 0 dut
 vcs5 vcc c5 0
 
+* Y12 WITH BASE SHORTED
+vbs6 vbias f6 0
+lb6 f6 b6 @L_CHOKE@
+cb6 b6 m6 @C_BLOCK@
+vbb6 m6 0 0
+x6 c6 b6 0 dut
+vcs6 vcc c6 dc 0 ac 1
+
 .control
 set num_threads=1
 set sqrnoise
 set numdgt=15
-save vcs1#branch vcs2#branch vcs3#branch vcs4#branch vcs5#branch vbs1#branch vbb5#branch x1.xq1.t inoise_spectrum onoise_spectrum
+save vcs1#branch vcs2#branch vcs3#branch vcs4#branch vcs5#branch vcs6#branch vbs1#branch vbb5#branch vbb6#branch v(b5) x1.xq1.t inoise_spectrum onoise_spectrum
 
 @SEARCH@
 
@@ -89,10 +97,11 @@ let ic2 = i(vcs2)
 let ic3 = i(vcs3)
 let ic4 = i(vcs4)
 let ic5 = i(vcs5)
+let ic6 = i(vcs6)
 let ib1 = i(vbs1)
 let ib5 = i(vbb5)
 let heating = v(x1.xq1.t)
-print ic1 ic2 ic3 ic4 ic5 ib1 ib5 heating >> @RESULT@
+print ic1 ic2 ic3 ic4 ic5 ic6 ib1 ib5 heating >> @RESULT@
 
 * NOISE
 noise v(o1) vs1 lin 1 @FREQ@ @FREQ@
@@ -108,12 +117,19 @@ noise v(o4) vs4 lin 1 @FREQ@ @FREQ@
 let density_inductive = inoise_spectrum
 print density_inductive >> @RESULT@
 
-* H21
+* H21, H11 AND Y12
 ac lin 1 @FREQ@ @FREQ@
 let h21 = i(vcs5)/i(vbb5)
 let h21_re = real(h21)
 let h21_im = imag(h21)
-print h21_re h21_im >> @RESULT@
+let h11 = v(b5)/i(vbb5)
+let h11_re = real(h11)
+let h11_im = imag(h11)
+* The collector of copy 6 sits at -1 V, and its base current returns through vbb6
+let y12 = i(vbb6)
+let y12_re = real(y12)
+let y12_im = imag(y12)
+print h21_re h21_im h11_re h11_im y12_re y12_im >> @RESULT@
 echo "complete = 1" >> @RESULT@
 .endc
 .end
