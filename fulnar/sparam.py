@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fulnar.wrdata import DataError, read
+from fulnar.wrdata import DataError, check_sweep, read
 
 BAND_START = 2.40e9
 BAND_STOP = 2.48e9
@@ -26,15 +26,10 @@ def two_port(path, start, stop, points):
     """Frequencies and S-parameters of a sweep that must run from start to stop in the given points."""
     try:
         vectors = read(path, ("frequency",) + PORTS)
+        frequency = np.real(vectors["frequency"])
+        check_sweep(path, frequency, start, stop, points)
     except DataError as error:
         raise MeasureError(str(error)) from None
-    frequency = np.real(vectors["frequency"])
-    if len(frequency) != points:
-        raise MeasureError(f"{path}: {len(frequency)} points where the sweep has {points}")
-    if not np.all(np.diff(frequency) > 0):
-        raise MeasureError(f"{path}: frequencies do not rise")
-    if not (np.isclose(frequency[0], start, rtol=1e-6) and np.isclose(frequency[-1], stop, rtol=1e-6)):
-        raise MeasureError(f"{path}: sweep runs {frequency[0]:g} to {frequency[-1]:g} Hz, not {start:g} to {stop:g} Hz")
     return frequency, [np.asarray(vectors[name], dtype=complex) for name in PORTS]
 
 

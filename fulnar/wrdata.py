@@ -79,3 +79,13 @@ def read(path, names):
         else:
             raise DataError(f"{path} holds {name} in {len(where)} columns")
     return vectors
+
+
+def check_sweep(path, frequency, start, stop, points):
+    """DataError unless the frequencies rise from start to stop in the given number of points."""
+    if len(frequency) != points:
+        raise DataError(f"{path}: {len(frequency)} points where the sweep has {points}")
+    if not np.all(np.diff(frequency) > 0):
+        raise DataError(f"{path}: frequencies do not rise")
+    if not (np.isclose(frequency[0], start, rtol=1e-6) and np.isclose(frequency[-1], stop, rtol=1e-6)):
+        raise DataError(f"{path}: sweep runs {frequency[0]:g} to {frequency[-1]:g} Hz, not {start:g} to {stop:g} Hz")
