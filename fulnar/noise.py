@@ -19,8 +19,8 @@ class MeasureError(Exception):
 
 # READING
 
-def read_raw(path):
-    """Vectors of a one-point ngspice ASCII raw file, by name."""
+def read_sweep(path, points):
+    """Vectors of an ngspice ASCII raw file of the noise summary, by name, a tuple of `points` values each."""
     path = Path(path)
     try:
         lines = text_of(path).splitlines()
@@ -44,6 +44,8 @@ def read_raw(path):
                 fields[key] = value.strip()
         elif section == "variables":
             if line == "Values:":
+                if not names:
+                    raise MeasureError(f"{path}: no variables")
                 section = "values"
                 continue
             # Names may hold spaces, so split on tabs only.
@@ -53,7 +55,10 @@ def read_raw(path):
             names.append(words[2])
         elif line.strip():
             words = line.split()
-            if len(values) == 0 and len(words) == 2 and words[0] == "0":
+            # Each point opens with its index before its first value
+            if len(values) % len(names) == 0:
+                if len(words) != 2 or words[0] != str(len(values) // len(names)):
+                    raise MeasureError(f"{path}:{line_number}: unparsed value line")
                 words = words[1:]
             if len(words) != 1:
                 raise MeasureError(f"{path}:{line_number}: unparsed value line")
@@ -65,17 +70,22 @@ def read_raw(path):
         raise MeasureError(f"{path}: no values")
     if fields.get("Flags") != "real":
         raise MeasureError(f"{path}: not a real plot")
-    if fields.get("No. Points") != "1":
-        raise MeasureError(f"{path}: not a single point")
+    if fields.get("No. Points") != str(points):
+        raise MeasureError(f"{path}: {fields.get('No. Points')} points where the analysis has {points}")
     if fields.get("No. Variables") != str(len(names)):
         raise MeasureError(f"{path}: {len(names)} variables where the header has {fields.get('No. Variables')}")
-    if len(values) != len(names):
-        raise MeasureError(f"{path}: {len(values)} values for {len(names)} variables")
+    if len(values) != points * len(names):
+        raise MeasureError(f"{path}: {len(values)} values for {points} points of {len(names)} variables")
     if len(set(names)) != len(names):
         raise MeasureError(f"{path}: a variable is named twice")
     if not all(math.isfinite(value) for value in values):
         raise MeasureError(f"{path}: a value is not finite")
-    return dict(zip(names, values))
+    return {name: tuple(values[index::len(names)]) for index, name in enumerate(names)}
+
+
+def read_raw(path):
+    """Vectors of a one-point ngspice ASCII raw file, by name."""
+    return {name: values[0] for name, values in read_sweep(path, 1).items()}
 
 
 # MEASURES

@@ -17,13 +17,21 @@ UNIT = math.sqrt(4 * 1.380649e-23 * 290 * 50)
 
 
 def write_raw(path, vectors, flags="real"):
+    write_sweep(path, {name: [value] for name, value in vectors.items()}, flags)
+
+
+def write_sweep(path, vectors, flags="real"):
+    """An ASCII raw file as ngspice writes it, one list of values for each name."""
+    points = len(next(iter(vectors.values())))
     lines = ["Title: * test", "Date: today", "Plotname: Noise Spectral Density Curves", f"Flags: {flags}",
-             f"No. Variables: {len(vectors)}", "No. Points: 1", "Variables:"]
+             f"No. Variables: {len(vectors)}", f"No. Points: {points}", "Variables:"]
     lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(vectors)]
     lines += ["Values:"]
-    for index, value in enumerate(vectors.values()):
-        lines.append(f" 0\t{value!r}" if index == 0 else f"\t{value!r}")
-    path.write_text("\n".join(lines) + "\n\n")
+    for point in range(points):
+        for index, values in enumerate(vectors.values()):
+            lines.append(f" {point}\t{float(values[point])!r}" if index == 0 else f"\t{float(values[point])!r}")
+        lines.append("")
+    path.write_text("\n".join(lines) + "\n")
 
 
 def spectrum(excess=2.0, gain=3.0):
@@ -156,6 +164,49 @@ def test_other_plot_fails(tmp_path):
     path.write_text(path.read_text().replace("Plotname: Noise Spectral Density Curves", "Plotname: constants"))
     with pytest.raises(MeasureError, match="constants"):
         noise.read_raw(path)
+
+
+# READING A SWEEP
+
+SWEEP = {"frequency": [1e9, 2e9, 3e9], "inoise_spectrum": [1e-9, 2e-9, 3e-9], "onoise_spectrum": [4e-9, 5e-9, 6e-9]}
+
+
+def test_sweep_by_point(tmp_path):
+    write_sweep(tmp_path / "noise.raw", SWEEP)
+    vectors = noise.read_sweep(tmp_path / "noise.raw", 3)
+    assert vectors == {name: pytest.approx(tuple(values), rel=1e-12) for name, values in SWEEP.items()}
+
+
+@pytest.mark.parametrize("points", [1, 2, 4])
+def test_sweep_of_other_length_fails(tmp_path, points):
+    write_sweep(tmp_path / "noise.raw", SWEEP)
+    with pytest.raises(MeasureError, match="points"):
+        noise.read_sweep(tmp_path / "noise.raw", points)
+
+
+def test_one_point_reader_refuses_a_sweep(tmp_path):
+    write_sweep(tmp_path / "noise.raw", SWEEP)
+    with pytest.raises(MeasureError):
+        noise.read_raw(tmp_path / "noise.raw")
+
+
+@pytest.mark.parametrize("garble", ["index repeated", "index missing", "index on a later value", "point missing"])
+def test_garbled_sweep_fails(tmp_path, garble):
+    path = tmp_path / "noise.raw"
+    write_sweep(path, SWEEP)
+    text = path.read_text()
+    if garble == "index repeated":
+        text = text.replace(" 2\t3000000000.0", " 1\t3000000000.0")
+    elif garble == "index missing":
+        text = text.replace(" 1\t2000000000.0", "\t2000000000.0")
+    elif garble == "index on a later value":
+        text = text.replace("\t2e-09", " 1\t2e-09")
+    else:
+        text = text.split(" 2\t")[0]
+    assert text != path.read_text()
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        noise.read_sweep(path, 3)
 
 
 # POST SCRIPT
