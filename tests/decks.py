@@ -58,13 +58,13 @@ def post_after_failed_run(bench, folder, post_script):
     return post_script()
 
 
-def post(bench, folder, cwd=ROOT):
-    """The bench's post script on folder, or with SIGNOFF_DIR unset when folder is None."""
+def post(module, folder, cwd=ROOT, arguments=()):
+    """python3 -m fulnar.MODULE with its arguments on folder, or with SIGNOFF_DIR unset when folder is None."""
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
     environment["PYTHONPATH"] = str(ROOT)
-    return subprocess.run([sys.executable, "-m", f"fulnar.{bench}"], cwd=cwd, env=environment,
+    return subprocess.run([sys.executable, "-m", f"fulnar.{module}", *arguments], cwd=cwd, env=environment,
                           capture_output=True, text=True, timeout=120)
 
 
