@@ -6,7 +6,7 @@ BENCHES := function sparam noise twotone
 CELLS := fulnar_core coil
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout picture rules test pytest signoff typical corners crossings mismatch sizing clean
+.PHONY: all netlist layout picture rules test pytest signoff typical corners crossings mismatch sizing clean sweep psrr
 
 all: netlist
 
@@ -86,3 +86,26 @@ sizing:
 
 clean:
 	rm -rf build
+
+# Outside CI: small-signal records in doc/data, two runs at a time
+RECORD_JOBS ?= 2
+SWEEP_CORNERS := tt slow_hot fast_cold
+SWEEP_BENCHES := sweep sweep_noise sparam noise
+PSRR_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+
+# Each run leaves signoff's output in CORNER.BENCH.txt and its exit status in CORNER.BENCH.exit for the collector
+define record_runs
+	@rm -rf build/$(1) && mkdir -p build/$(1)
+	@for corner in $(2); do for bench in $(3); do echo $$corner $$bench; done; done | \
+	  xargs -P $(RECORD_JOBS) -n 2 sh -c 'signoff sim benches/smallsignal.toml $$1 --corner $$0 --samples 0 \
+	    --out build/$(1)/$$0.$$1 > build/$(1)/$$0.$$1.txt 2>&1; status=$$?; echo $$status > build/$(1)/$$0.$$1.exit; \
+	    echo "$$0 $$1 exit $$status"'
+endef
+
+sweep: netlist layout
+	$(call record_runs,sweep,$(SWEEP_CORNERS),$(SWEEP_BENCHES))
+	$(PYTHON) -m fulnar.sweep record build/sweep doc/data
+
+psrr: netlist layout
+	$(call record_runs,psrr,$(PSRR_CORNERS),psrr)
+	$(PYTHON) -m fulnar.psrr record build/psrr doc/data
