@@ -6,7 +6,7 @@ BENCHES := function sparam noise twotone
 CELLS := fulnar_core coil
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout picture rules test pytest signoff typical corners crossings mismatch sizing clean sweep psrr
+.PHONY: all netlist layout picture rules test pytest signoff typical corners crossings mismatch sizing clean sweep psrr model-curve
 
 all: netlist
 
@@ -109,3 +109,12 @@ sweep: netlist layout
 psrr: netlist layout
 	$(call record_runs,psrr,$(PSRR_CORNERS),psrr)
 	$(PYTHON) -m fulnar.psrr record build/psrr doc/data
+
+# Outside CI: the model's NFmin and NF against Q1's current, beside the sizing bench's points
+model-curve: netlist layout
+	@rm -rf build/model-curve && mkdir -p build/model-curve
+	$(PYTHON) -m fulnar.sizing > build/model-curve/sizing.txt
+	-signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model-curve/model > build/model-curve/model.txt 2>&1; \
+	  echo $$? > build/model-curve/model.exit
+	$(PYTHON) -m fulnar.modelcurve --sizing build/sizing/sizing.csv --exit build/model-curve/model.exit \
+	  --inputs build/model-curve/model/spec/model/tt/model_inputs.json --out doc/data

@@ -336,13 +336,15 @@ def report(prediction, q1, q2):
     excess = prediction.noise_factor - 1.0
     lines = [
         f"Q1  rb + re {q1.rb:.3f} ohm  beta {q1.beta:.1f}  fT {q1.ft / 1e9:.2f} GHz  "
-        f"Ic {q1.ic * 1e3:.3f} mA  {q1.temperature - 273.15:.0f} C",
+        f"Ic {q1.ic * 1e3:.3f} mA  n {q1.ideality:.3f}  Cmu {q1.cmu * 1e15:.1f} fF  "
+        f"{q1.temperature - 273.15:.0f} C",
         f"Q2  rb + re {q2.rb:.3f} ohm  beta {q2.beta:.1f}  fT {q2.ft / 1e9:.2f} GHz  "
-        f"Ic {q2.ic * 1e3:.3f} mA",
+        f"Ic {q2.ic * 1e3:.3f} mA  n {q2.ideality:.3f}  Cmu {q2.cmu * 1e15:.1f} fF",
         f"Q1 NFmin {db(prediction.q1_fmin_equation):.3f} dB by the equation, "
-        f"{prediction.q1_parameters.nfmin_db:.3f} dB exact for the same sources",
-        f"Q1 Zopt {prediction.q1_parameters.ropt:.1f} {prediction.q1_parameters.xopt:+.1f}j ohm, "
-        f"source loop {prediction.source_impedance.real:.1f} {prediction.source_impedance.imag:+.1f}j ohm",
+        f"{prediction.q1_parameters.nfmin_db:.3f} dB for the stage with Le and Cmu",
+        f"stage Zopt {prediction.q1_parameters.ropt:.1f} {prediction.q1_parameters.xopt:+.1f}j ohm, "
+        f"source at the base {prediction.source_impedance.real:.1f} "
+        f"{prediction.source_impedance.imag:+.1f}j ohm",
         f"NF {prediction.nf_db:.3f} dB, F - 1 = {excess:.4f}, S21 {prediction.gain_db:.2f} dB",
     ]
     for name, value in sorted(prediction.terms.items(), key=lambda item: -item[1]):

@@ -47,6 +47,8 @@ def subcircuit(text, name):
     if len(starts) != 1:
         raise BenchError(f"netlist holds {len(starts)} definitions of {name}")
     for end in range(starts[0] + 1, len(lines)):
+        if re.match(r"\.subckt\b", lines[end], re.IGNORECASE):
+            break
         if re.match(r"\.ends\b", lines[end], re.IGNORECASE):
             return lines[starts[0]:end + 1]
     raise BenchError(f"{name} has no .ends")
