@@ -618,6 +618,136 @@ estimated wire loads, before the layout):
 They agree within 0.1 mV, so the warning is known and harmless. No nodeset is
 set in the benches.
 
+Noise and gain model
+--------------------
+
+fulnar/model.py predicts NF and S21 at 2.44 GHz. Its core is the NFmin
+equation of bipolar noise theory, as "A 1.5 GHz to 2.0 GHz low noise amplifier
+in 0.18 um SiGe BiCMOS" gives it (its equation (1), section "SiGe HBT device
+parameters"):
+
+   Fmin = 1 + n / beta + sqrt((2 Ic / Vt)(rb + re)(f / fT)^2 (1 + fT^2 / (beta f^2)) + n^2 / beta)
+
+At a device temperature T the excess over 1 is scaled by T / T0, since the
+source stays at 290 K. The model adds the terms that the noise bench's
+contribution list shows to matter, each as a share of F - 1:
+
+- Lg coil loss, (T / T0) R_Lg / Rs, with R_Lg = omega Lg / Q.
+- Rb feed, (T / T0) Re(Y_Rb) |Zs + Z_Lg + Z_Cin|^2 / Rs.
+- Le coil loss, through the stage's own transfer of a voltage in the
+  emitter.
+- Q1 at its optimum source (the equation), Q1 beyond the equation (what the
+  degenerated stage's exact Fmin adds) and the source's mismatch against the
+  stage's Zopt, Rn / Gs |Ys - Yopt|^2.
+- Q2, whose noise voltage drives the admittance at mid, Q1's Cmu feedback
+  through the input loop included.
+- The output tank's losses (Rsh and Lc) at coll.
+
+S21 follows from the stage's transconductance from the source, the division
+of Q1's current between mid and Q2's emitter, and the collector load. Q1 is a
+hybrid-pi with a single-pole h21 and its Cmu, solved with Le on three nodes
+(base, inner base, emitter).
+
+The model bench (bench model of signoff/fulnar.toml, python3 -m
+fulnar.modelbench) takes every parameter from block simulations at the same
+corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - block
+     - gives
+   * - benches/model/amplifier.sp
+     - the whole amplifier, as the noise bench runs it
+     - NF and S21 from ngspice, Q2's bias
+   * - benches/model/stage.sp
+     - the extracted core with Q2 cut out, mid held at its amplifier voltage
+     - Q1's Ic and beta (DC), h11, h21 and y12, Cin and the Rb feed
+   * - benches/model/surroundings.sp
+     - the same cut core inside the coils and ports
+     - admittance at mid, vb2's impedance, the collector load
+   * - benches/model/cascode.sp
+     - one npn13G2 Nx=10 at Q2's Ic, Vcb and substrate voltage
+     - Q2's Ic, beta, h11, h21, y12 and y22
+
+From the h-parameters the bench takes fT = f / Im(1 / h21), Cmu from y12, gm
+(and with it n) from Im h11 = Im(h21 / (gm - j omega Cmu)) and rb + re from
+the real part that is left. The base's wiring to ground (107 fF on the
+extracted core, read from its capacitors) is taken off Q1's h-parameters
+first, because its current does not pass through Le.
+
+Model against ngspice .noise (signoff sim signoff/fulnar.toml model at each
+corner, extracted core, coils lumped):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - NF model (dB)
+     - NF ngspice (dB)
+     - error (dB)
+     - S21 model (dB)
+     - S21 ngspice (dB)
+     - Q2 term, model / ngspice
+   * - tt
+     - 1.353
+     - 1.376
+     - -0.023
+     - 18.59
+     - 18.32
+     - 0.044 / 0.050
+   * - slow_cold
+     - 1.109
+     - 1.145
+     - -0.036
+     - 19.24
+     - 18.91
+     - 0.045 / 0.054
+   * - slow_hot
+     - 1.823
+     - 1.855
+     - -0.032
+     - 16.92
+     - 16.59
+     - 0.088 / 0.098
+   * - fast_cold
+     - 0.963
+     - 0.981
+     - -0.019
+     - 19.97
+     - 19.76
+     - 0.019 / 0.023
+   * - fast_hot
+     - 1.539
+     - 1.557
+     - -0.019
+     - 18.02
+     - 17.81
+     - 0.040 / 0.044
+
+The model reads low by 0.02 to 0.04 dB, a tenth of the specification's
+0.5 dB. At every corner the Q2 term dominates the error: it is 10 to 18
+percent below the sum of Q2's sources in the noise bench's contribution list
+(``python3 -m fulnar.noise --contributions`` on each corner's run), while the
+Lg, Rb, Q1 and output terms agree within 0.002. S21 reads 0.2 to 0.33 dB high.
+
+Extracted parameters at tt: Q1 (twelve Nx=10) rb + re 0.79 ohm, beta 786, fT
+32.9 GHz, Ic 4.00 mA, n 1.07, Cmu 222 fF. Q2 rb + re 9.3 ohm, beta 739, fT
+225 GHz, n 1.62. The sizing bench's stage at tt, extracted the same way on the
+schematic with a 0.11 pF MIM, gives rb + re 0.79 ohm and fT 33.4 GHz.
+
+``make model-curve`` holds the equation against the sizing bench's exact
+NFmin of one npn13G2 Nx=10 over current density (doc/data/sizing_points.csv,
+make sizing at tt, schematic). The equation reads 0.032 dB high at 10 uA a
+stripe, 0.011 dB high at 29 uA, within 0.004 dB from 44 to 70 uA and 0.021 dB
+low at 200 uA. It writes the model's amplifier NF against Q1's current too
+(doc/data/model_ic_sweep.csv), with Q1 built from the sizing rows as twelve
+devices plus the core's extra 120 fF of input capacitance (Cex and the rails),
+and Q2 and the surroundings held at their tt values, so it is a what-if
+curve. ``python3 -m fulnar.model`` runs the model on its own from given rb,
+beta, fT, Ic and coil Q in the surroundings of a model bench run.
+
 Design failures
 ---------------
 
@@ -697,6 +827,24 @@ Two-tone probes lost under extraction
    The bench now reads Q2's collector current, which carries Q1's, from the
    one cascode device, whose name extraction keeps.
 
+Model read 0.66 dB high
+   The first model took gm = Ic / Vt and read rb + re from Re(h11 - h21 / gm).
+   Q2 runs at 400 uA a stripe, where its gm is 0.62 of Ic / Vt, so its rb came
+   out at 60 ohm and its term at 38 percent of F - 1 (13 percent in the
+   contribution list). NF read 2.04 dB against 1.38 dB at tt (model bench,
+   signoff sim at tt). The bench now takes gm, and with it n, from the
+   imaginary parts of h11 and h21.
+
+Model gain 1.5 dB low
+   With gm fixed the model still read Q1's rb + re at 2.5 ohm and S21 at
+   16.8 dB against 18.3 dB at tt. Cmu's current leads h21 in phase (Re h21 < 0
+   at 2.44 GHz), and 107 fF of base wiring to ground and Cmu's current both
+   bypass Le, while the stage's h-parameters with the emitter grounded count
+   them as base-emitter current. The input's real part came out at 79 ohm
+   against 47 ohm. The bench now measures y12 for Cmu, takes the base wiring
+   off h11 and h21, and solves the stage with Le on three nodes. S21 then
+   reads 0.27 dB high and NF 0.02 dB low at tt.
+
 Layout traps
    - Magic's device generator lost the first instance when no box was drawn,
      and does not put an array's lower-left corner at the box, so each device
@@ -724,7 +872,10 @@ Flow notes
   PDK=ihp-sg13g2.
 - The npn13G2 self-heating network can send Newton to a NaN temperature at
   85 C. ngspice recovers by gmin stepping, and the sizing bench sets a nodeset
-  on the thermal nodes.
+  on the thermal nodes. The model bench sets one too, which is enough at 27 C
+  and -40 C. At 85 C ngspice still steps gmin, so the bench accepts exactly
+  those log lines and checks that the cut stage's Ic1 and the amplifier's Ic2
+  agree within 2 percent.
 - The core's npn13G2 cells come from the kit's KLayout PCell
   (layout/npn13g2.py) and are read into Magic with ``gds readonly true``.
   layout/extblock.py adds the EXTBlock layer over each rppd after Magic writes

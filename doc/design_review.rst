@@ -7,7 +7,8 @@ ngspice run on the resistor noise temperature (finding 9). Every finding below
 was accepted and the plan carries its fix. A second reading of the plan found
 two more cases (11 and 12), which were then checked by simulation here. A
 review of the first landing, with the schematic's corner runs in hand, found
-cases 13 to 18, and the first extraction case 19.
+cases 13 to 18, and the first extraction case 19. Cases 20 to 22 are faults found
+in the noise model's assumptions while it was built.
 
 No limit was eased for any fix.
 
@@ -189,3 +190,27 @@ Findings
        stays 1.6 dB inside the limit at slow_hot.
      - function bench at every corner on the extracted core, rows vce_dc and
        function (signoff configuration fulnar)
+   * - 20
+     - The model takes gm = Ic / Vt. Q2 at 400 uA a stripe has a gm of 0.62
+       Ic / Vt, so rb + re read from Re(h11 - h21 / gm) comes out at 60 ohm
+       and the model's NF 0.66 dB above ngspice at tt, past the 0.5 dB row.
+     - high
+     - gm, and the n of the NFmin equation with it, is taken from the
+       imaginary parts of h11 and h21.
+     - row model_nf (signoff configuration fulnar); tests/test_extract.py
+   * - 21
+     - The model takes the stage's h-parameters, measured with the emitter
+       grounded, to hold with Le in the emitter. Cmu's current and 107 fF of
+       base wiring to ground bypass Le, so the input's real part reads 79
+       instead of 47 ohm and S21 1.5 dB low at tt.
+     - medium
+     - Cmu from y12, the base wiring taken off the h-parameters, and the stage
+       solved with Le on three nodes.
+     - model bench at every corner (design notes); tests/test_model.py
+   * - 22
+     - The model's Q2 term holds Q2's noise as one hybrid-pi voltage and
+       current. At every corner it is 10 to 18 percent below the sum of Q2's
+       sources in ngspice's contribution list.
+     - low
+     - None. It leaves the model 0.02 to 0.04 dB low, a tenth of the row.
+     - row model_nf; noise contribution lists at each corner (design notes)
