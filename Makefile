@@ -2,7 +2,7 @@ PYTHON ?= python3
 JOBS ?= 4
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/fulnar.toml
-BENCHES := function sparam noise twotone
+BENCHES := function sparam noise twotone model
 CELLS := fulnar_core coil
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 

@@ -618,6 +618,29 @@ estimated wire loads, before the layout):
 They agree within 0.1 mV, so the warning is known and harmless. No nodeset is
 set in the benches.
 
+Small-signal records
+--------------------
+
+``make sweep`` and ``make psrr`` write small-signal records into doc/data
+(benches/smallsignal.toml, extracted core, coils lumped, outside CI).
+
+From 1 to 4 GHz (``make sweep``, tt, slow_hot and fast_cold), S21 peaks below
+the band: 18.62 dB at 2.20 GHz at tt, 0.30 dB above its 2.44 GHz value, and
+17.22 dB at 2.11 GHz at slow_hot. The output match's Q near 2 keeps the -3 dB
+band wide, 1.58 to 3.12 GHz at tt. S11 is below -10 dB from 2.06 to 2.99 GHz
+at tt, 1.98 to 2.73 GHz at slow_hot and 2.19 to 3.32 GHz at fast_cold, so the
+2.40 to 2.48 GHz band keeps at least 0.21 GHz to either edge. S21 and NF at
+2.44 GHz equal the sparam and noise benches' figures at each corner within
+0.0001 dB.
+
+Supply ripple reaches rfout through Lc and Cout (``make psrr``, vcc through
+1 ohm). Taken against the ripple at the vcc pin, it is -71 dB at 1 MHz and
+rises 20 dB a decade to -31 dB at 100 MHz, as Cout into 50 ohm predicts
+(20 log10(omega Cout 50 ohm) = -71.4 dB at 1 MHz). Near the tank it is almost
+passed: -4.85 dB at 2.44 GHz at tt, and -3.9 dB at 2.0 GHz at the slow
+corners, the least rejection on the curve. Cdec does not change the figure at
+the pin. It only loads the source, by about 0.2 dB at 2.44 GHz.
+
 Noise and gain model
 --------------------
 

@@ -252,8 +252,18 @@ TERM_FIGURES = {
 }
 
 
+def device_figures(prefix, device):
+    return {
+        f"{prefix}_rb_ohm": device.rb,
+        f"{prefix}_beta": device.beta,
+        f"{prefix}_ft_ghz": device.ft / 1e9,
+        f"{prefix}_ic_ma": device.ic * 1e3,
+        f"{prefix}_ideality": device.ideality,
+        f"{prefix}_cmu_ff": device.cmu * 1e15,
+    }
+
+
 def figures(measured, prediction):
-    q1, q2 = measured["q1"], measured["q2"]
     nf_model = prediction.nf_db
     found = {
         "nf_model_db": nf_model,
@@ -262,22 +272,14 @@ def figures(measured, prediction):
         "nf_model_minus_spice_db": nf_model - measured["nf_spice_db"],
         "gain_model_db": prediction.gain_db,
         "gain_spice_db": measured["gain_spice_db"],
-        "q1_rb_ohm": q1.rb,
-        "q1_beta": q1.beta,
-        "q1_ft_ghz": q1.ft / 1e9,
-        "q1_ic_ma": q1.ic * 1e3,
-        "q1_ideality": q1.ideality,
-        "q1_cmu_ff": q1.cmu * 1e15,
+    }
+    found.update(device_figures("q1", measured["q1"]))
+    found.update({
         "q1_nfmin_equation_db": model.db(prediction.q1_fmin_equation),
         "q1_stage_nfmin_db": prediction.q1_parameters.nfmin_db,
         "q1_base_ground_ff": measured["network"].c_base * 1e15,
-        "q2_rb_ohm": q2.rb,
-        "q2_beta": q2.beta,
-        "q2_ft_ghz": q2.ft / 1e9,
-        "q2_ic_ma": q2.ic * 1e3,
-        "q2_ideality": q2.ideality,
-        "q2_cmu_ff": q2.cmu * 1e15,
-    }
+    })
+    found.update(device_figures("q2", measured["q2"]))
     excess = prediction.noise_factor - 1.0
     for name, key in TERM_FIGURES.items():
         found[key] = prediction.terms[name] / excess * 100.0
