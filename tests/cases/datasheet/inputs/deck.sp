@@ -1,0 +1,2 @@
+* a stand-in for a bench deck of the report.json tests
+.end

@@ -1,0 +1,1 @@
+a stand-in for a netlist of the report.json tests
