@@ -86,3 +86,8 @@ sizing:
 
 clean:
 	rm -rf build
+
+# Outside CI: the datasheet's pictures and tables from what the sign-off runs and the records left; runs no simulation
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) -m fulnar.datasheet
