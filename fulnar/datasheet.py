@@ -491,7 +491,8 @@ class Sheet:
         self.lines += lines
 
     def problem(self, text):
-        self.problems.append(text)
+        if text not in self.problems:
+            self.problems.append(text)
         self.lines += [f"**Not available:** {escape(text)}", ""]
 
 
@@ -667,7 +668,12 @@ def supply(sheet, top):
 
 def model(sheet, top, folder):
     sheet.add(begin("model"))
-    corners = [corner["name"] for corner in top.corners] if isinstance(top, SignoffRun) else list(PSRR_CORNERS)
+    if not isinstance(top, SignoffRun):
+        # The model bench ran in the same sign-off run, so its figures are no more of this design
+        sheet.problem(top)
+        sheet.add(end("model"))
+        return
+    corners = [corner["name"] for corner in top.corners]
     columns = {}
     for corner in corners:
         path = Path(folder) / corner / MODEL_FILE
