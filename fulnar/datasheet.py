@@ -25,7 +25,6 @@ TABLES = "datasheet_tables.rst"
 LAYOUT_PICTURE = "doc/fulnar_core_layout.png"
 TOP = "signoff/fulnar.toml"
 CORE = "signoff/fulnar_core.toml"
-CORE_LAYOUT = "build/layout/fulnar_core.gds"
 
 # MODEL BENCH
 # One folder a corner under the top level's sign-off folder, each with MODEL_FILE
@@ -695,13 +694,15 @@ def model(sheet, top, folder):
 
 # CURVES
 
-def load_records(sheet, folder, names, columns, figures=()):
-    """Records by key, and a line for each one missing or garbled, which the sheet keeps as a problem."""
+def load_records(sheet, folder, names, columns, figures=(), by_corner=True):
+    """Records by key, and a line for each one missing or garbled, which the sheet keeps as a problem.
+
+    Keys are corners, which each record must name, unless by_corner is false.
+    """
     records, lines = {}, []
     for key, name in names.items():
         try:
-            records[key] = read_record(Path(folder) / name, columns, key if key in CORNER_COLOURS else None,
-                                       figures)
+            records[key] = read_record(Path(folder) / name, columns, key if by_corner else None, figures)
         except DataError as error:
             sheet.problems.append(str(error))
             lines.append(f"- {escape(key)}: **not available**, {escape(error)}")
@@ -769,7 +770,7 @@ def intermod_lines(record):
     return lines, iip3, slope1 * iip3 + offset1
 
 
-def by_corner(stem, corners):
+def corner_files(stem, corners):
     return {corner: f"{stem}_{corner}.csv" for corner in corners}
 
 
@@ -779,18 +780,18 @@ def curves(sheet, data, out, root):
     for name in PICTURES:
         (Path(out) / name).unlink(missing_ok=True)
     sections = (
-        ("S-parameters and noise figure", by_corner("sweep", SWEEP_CORNERS), SWEEP_COLUMNS, (), [
+        ("S-parameters and noise figure", corner_files("sweep", SWEEP_CORNERS), SWEEP_COLUMNS, (), [
             ("datasheet_sparam.png", "S-parameters against frequency", plot_sparam),
             ("datasheet_nf.png", "NF against frequency, source noise at 290 K", plot_nf)]),
-        ("Gain compression", by_corner("compression", COMPRESSION_CORNERS), COMPRESSION_COLUMNS,
+        ("Gain compression", corner_files("compression", COMPRESSION_CORNERS), COMPRESSION_COLUMNS,
          (COMPRESSION_GAIN, COMPRESSION_P1DB), [
             ("datasheet_compression.png", "Gain against input power at 2.44 GHz, with input P1dB",
              plot_compression)]),
-        ("Third-order intermodulation", by_corner("intermod", INTERMOD_CORNERS), INTERMOD_COLUMNS,
+        ("Third-order intermodulation", corner_files("intermod", INTERMOD_CORNERS), INTERMOD_COLUMNS,
          INTERMOD_SLOPES + INTERMOD_RANGE + (INTERMOD_IIP3,), [
             ("datasheet_intermod.png", "Output per tone and IM3 against input power per tone, tones at 2.42 "
              "and 2.46 GHz, with the record's fitted lines and their intercept", plot_intermod)]),
-        ("Supply rejection", by_corner("psrr", PSRR_CORNERS), PSRR_COLUMNS, (), [
+        ("Supply rejection", corner_files("psrr", PSRR_CORNERS), PSRR_COLUMNS, (), [
             ("datasheet_psrr.png", "Ripple at rfout over ripple at vcc", plot_psrr)]),
     )
     for title, names, columns, figures, pictures in sections:
@@ -805,8 +806,10 @@ def curves(sheet, data, out, root):
 
     title = "Input device current"
     sheet.add([title, "~" * len(title), ""])
-    sweep, missing = load_records(sheet, data, {Path(MODEL_SWEEP).stem: MODEL_SWEEP}, MODEL_SWEEP_COLUMNS)
-    points, missing_points = load_records(sheet, data, {Path(SIZING_POINTS).stem: SIZING_POINTS}, SIZING_COLUMNS)
+    sweep, missing = load_records(sheet, data, {Path(MODEL_SWEEP).stem: MODEL_SWEEP}, MODEL_SWEEP_COLUMNS,
+                                  by_corner=False)
+    points, missing_points = load_records(sheet, data, {Path(SIZING_POINTS).stem: SIZING_POINTS}, SIZING_COLUMNS,
+                                          by_corner=False)
     sheet.add(record_lines({**sweep, **points}) + missing + missing_points + [""])
     if sweep and points:
         picture(sheet, out, "datasheet_model_ic.png", "NF and NFmin of the model against Q1's collector "
