@@ -118,3 +118,8 @@ model-curve: netlist layout
 	  echo $$? > build/model-curve/model.exit
 	$(PYTHON) -m fulnar.modelcurve --sizing build/sizing/sizing.csv --exit build/model-curve/model.exit \
 	  --inputs build/model-curve/model/spec/model/tt/model_inputs.json --out doc/data
+
+# Outside CI: the datasheet's pictures and tables from what the sign-off runs and the records left; runs no simulation
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) -m fulnar.datasheet
