@@ -212,9 +212,9 @@ The function bench ramps vcc from 0 to its value in 100 ns with the
 reference off, then steps the reference on in 10 ns, 200 ns after vcc is up.
 Every row of the table below holds after that sequence. A supply that rises
 much faster puts up to 2 V across the cascode for a few ns while vb2 catches
-up (Design notes, Power-up). With vcc up and the reference off, no HBT's Vce
-stays within the limit of the vce_dc row, which takes the higher of the off
-and the on state (function bench, vce_off_max_v). Other sequences are not
+up (Design notes, Power-up). With vcc up and the reference off, every HBT's
+Vce stays within the limit of the vce_dc row, which takes the higher of the
+off and the on state (function bench, vce_off_max_v). Other sequences are not
 simulated.
 
 Supply current

@@ -31,17 +31,28 @@ CORE = "signoff/fulnar_core.toml"
 MODEL_FOLDER = "fulnar/spec/model"
 MODEL_FILE = "model.txt"
 MODEL_NAMES = ("nf_model_db", "nf_spice_db", "nf_error_db", "gain_model_db", "gain_spice_db",
-               "rb_ohm", "beta", "ft_ghz", "ic_ma")
+               "q1_rb_ohm", "q1_beta", "q1_ft_ghz", "q1_ic_ma", "q1_nfmin_equation_db", "q2_rb_ohm", "q2_ft_ghz",
+               "share_lg_pct", "share_q1_optimum_pct", "share_q1_mismatch_pct", "share_rb_pct", "share_q2_pct",
+               "share_output_pct")
 MODEL_LABELS = {
     "nf_model_db": ("NF at 2.44 GHz, model", "dB"),
     "nf_spice_db": ("NF at 2.44 GHz, ngspice .noise", "dB"),
     "nf_error_db": ("NF, model against ngspice", "dB"),
-    "gain_model_db": ("gain at 2.44 GHz, model", "dB"),
-    "gain_spice_db": ("gain at 2.44 GHz, ngspice", "dB"),
-    "rb_ohm": ("base resistance of Q1", "ohm"),
-    "beta": ("beta of Q1", ""),
-    "ft_ghz": ("fT of Q1", "GHz"),
-    "ic_ma": ("collector current of Q1", "mA"),
+    "gain_model_db": ("S21 at 2.44 GHz, model", "dB"),
+    "gain_spice_db": ("S21 at 2.44 GHz, ngspice", "dB"),
+    "q1_rb_ohm": ("Q1 rb + re", "ohm"),
+    "q1_beta": ("Q1 beta", ""),
+    "q1_ft_ghz": ("Q1 fT", "GHz"),
+    "q1_ic_ma": ("Q1 collector current", "mA"),
+    "q1_nfmin_equation_db": ("Q1 NFmin by the equation", "dB"),
+    "q2_rb_ohm": ("Q2 rb + re", "ohm"),
+    "q2_ft_ghz": ("Q2 fT", "GHz"),
+    "share_lg_pct": ("Lg coil loss, share of F - 1", "%"),
+    "share_q1_optimum_pct": ("Q1 at its optimum source, share of F - 1", "%"),
+    "share_q1_mismatch_pct": ("Q1 source mismatch, share of F - 1", "%"),
+    "share_rb_pct": ("Rb feed, share of F - 1", "%"),
+    "share_q2_pct": ("Q2, share of F - 1", "%"),
+    "share_output_pct": ("output tank, share of F - 1", "%"),
 }
 
 # FUNCTION BENCH OF THE SIGN-OFF RUN

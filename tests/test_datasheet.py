@@ -132,14 +132,14 @@ def test_header_only_file_fails(tmp_path):
 def test_model_figures():
     figures = read_assignments(CASES / "model.txt", datasheet.MODEL_NAMES)
     assert figures["nf_error_db"] == 0.074
-    assert figures["beta"] == 788
+    assert figures["q1_beta"] == 788
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("beta = 788", "beta: 788", "line 7 is not 'name = value'"),
-    ("beta = 788", "beta = 7_88", "'7_88' is not a number"),
-    ("beta = 788\n", "", "has no beta"),
-    ("beta = 788", "nf_error_db = 0.1", "nf_error_db twice"),
+    ("q1_beta = 788", "q1_beta: 788", "line 7 is not 'name = value'"),
+    ("q1_beta = 788", "q1_beta = 7_88", "'7_88' is not a number"),
+    ("q1_beta = 788\n", "", "has no q1_beta"),
+    ("q1_beta = 788", "nf_error_db = 0.1", "nf_error_db twice"),
 ])
 def test_garbled_model_figures_fail(tmp_path, old, new, message):
     path = variant(tmp_path, "model.txt", old, new)
