@@ -59,9 +59,13 @@ Every figure comes from one `signoff run signoff/fulnar.toml`, with the core sim
 | supply power, 20 mismatch samples | at most 12 mW | 9.39 mW | tt, sample 15 | extracted | met |
 | gain of a -30 dBm tone, typical | at least 12 dB | 18.24 dB | tt | extracted | met |
 | gain of a -30 dBm tone | at least 12 dB | 16.47 dB | slow_hot | extracted | met |
-| model NF against ngspice | within 0.5 dB | | | model | not built, pending |
+| model NF against ngspice .noise | within 0.5 dB | 0.036 dB | slow_cold | model | met |
 | S11 stretch | at most -12 dB | -13.95 dB | slow_hot | extracted | met (stretch) |
 | NF stretch, typical | at most 2.8 dB | 1.38 dB | tt | extracted | met (stretch) |
+
+No stretch row is unmet.
+
+The model row compares fulnar/model.py, whose core is the NFmin equation of bipolar noise theory, with ngspice .noise of the whole amplifier at each corner. The model reads 0.02 to 0.04 dB low (doc/design_notes.rst, Noise and gain model). Its parameters (rb, beta, fT, Ic of Q1 and Q2, and the surroundings) come from the model bench's block simulations at the same corner.
 
 The project adds rows of its own to the same configuration:
 
@@ -76,6 +80,10 @@ The project adds rows of its own to the same configuration:
 signoff labels the rows of signoff/fulnar.toml "schematic" in its table, because the coils have no layout. The core in those runs is the extracted one.
 
 The layout rules that the project measures itself (`make rules` on the built GDS): every part of every N+ area lies within 2.10 um of a substrate tie (LU.b allows 20 um), and no wide-line space is violated on Metal1 to Metal5 or TopMetal2.
+
+Three planted faults, each a patch under tests/faults/ that the faults check applies to a copy, must each fail their check: the coils' loss written as 2 pi f L Q (row nf), Rb entered ten times too long in the schematic and the layout alike (row s21), and a via left out of the base rail (LVS of the core).
+
+doc/datasheet.rst is the datasheet for a receiver designer: pins, operating conditions, every row at every corner, the curves and the model beside the simulation.
 
 Open items stand in signoff/pending with their reasons. doc/design_notes.rst has the figures at every corner and crossing, the mismatch spread, the layout and the design failures met so far, and doc/design_review.rst the review of the plan and of the first landing.
 
@@ -111,5 +119,15 @@ Outside CI:
 | `make crossings` | every bench at six crossings of process, passives, supply and temperature (benches/crossings.toml) |
 | `make mismatch` | the function bench at tt with 200 fixed-seed mismatch samples |
 | `make picture` | doc/fulnar_core_layout.png from the built GDS |
+| `make sweep` | S-parameters, K and NF from 1 to 4 GHz at tt, slow_hot and fast_cold, into doc/data/sweep_CORNER.csv (benches/smallsignal.toml) |
+| `make psrr` | supply ripple to rfout from 1 MHz to 10 GHz at every corner, vcc through 1 ohm, into doc/data/psrr_CORNER.csv |
+| `make compression` | gain against input power at 2.44 GHz up to 3 dB compression at tt and fast_hot, into doc/data/compression_CORNER.csv (benches/linearity.toml) |
+| `make intermod` | two-tone products from -45 to -25 dBm a tone at tt and fast_hot, their slopes and IIP3, into doc/data/intermod_CORNER.csv |
+| `make model-curve` | the model's NFmin against the sizing bench's exact NFmin over current density, and its NF against Q1's current, into doc/data |
+| `make datasheet` | doc/datasheet.rst's pictures and tables from the last sign-off runs and the records in doc/data; runs no simulation and fails while an input is missing |
+
+`make datasheet` plots with matplotlib (`python3 -m pip install matplotlib`), which CI does not need.
+
+fulnar has no logic, so there is no RTL bench, no Liberty view and no OpenROAD flow. signoff/fulnar.toml says so in its `[library]` reason and the locked limits in their `[models]` reason.
 
 The function bench ramps vcc in 100 ns. A supply that rises much faster puts up to 2 V across the cascode for a few ns while vb2 catches up (doc/design_notes.rst, Power-up).
