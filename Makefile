@@ -7,6 +7,7 @@ CELLS := fulnar_core coil
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist layout picture rules test pytest signoff typical corners crossings mismatch sizing clean
+.PHONY: compression intermod
 
 all: netlist
 
@@ -80,6 +81,44 @@ crossings: netlist layout
 mismatch: netlist layout
 	@mkdir -p build/mismatch
 	signoff sim $(CONFIG) function --corner tt --samples 200 -j $(JOBS) --out build/mismatch/function | tee build/mismatch/function.txt
+
+# LINEARITY RECORDS
+# Outside CI: each input power is a run of its own, two at a time, and each corner a record in doc/data
+LINEARITY_JOBS ?= 2
+LINEARITY_CORNERS := tt fast_hot
+COMPRESSION_POINTS := -40 -38 -36 -34 -32 -30 -28 -26 -24 -22 -20 -19 -18 -17 -16 -15 -14 -13 -12 \
+  -11 -10 -9 -8 -7 -6 -5 -4 -3
+INTERMOD_POINTS := -45 -43 -41 -39 -37 -35 -33 -31 -29 -27 -25
+
+# One run of bench $(1) for each corner and each input power of $(2), its output and exit status in a .txt beside it
+define linearity_sweep
+@rm -rf build/$(1)
+@for corner in $(LINEARITY_CORNERS); do mkdir -p build/$(1)/$$corner; for pin in $(2); do echo $$corner $$pin; done; done | \
+  xargs -P $(LINEARITY_JOBS) -n 2 sh -c 'start=$$(date +%s); \
+    signoff sim benches/linearity.toml $(1) --corner $$0 --samples 0 --at pin_dbm=$$1 --out build/$(1)/$$0/$$1 \
+      > build/$(1)/$$0/$$1.txt 2>&1; status=$$?; \
+    echo "exit $$status" >> build/$(1)/$$0/$$1.txt; echo "$(1) $$0 $$1 dBm exit $$status, $$(( $$(date +%s) - start )) s"'
+endef
+
+compression: netlist layout
+	$(call linearity_sweep,compression,$(COMPRESSION_POINTS))
+	@status=0; for corner in $(LINEARITY_CORNERS); do \
+	  $(PYTHON) -m fulnar.linearity compression --corner $$corner --runs build/compression/$$corner \
+	    --points $(COMPRESSION_POINTS) --out doc/data/compression_$$corner.csv || status=1; \
+	done; exit $$status
+
+# The two-tone bench at the same corners gives its single-point IIP3 for comparison
+intermod: netlist layout
+	$(call linearity_sweep,intermod,$(INTERMOD_POINTS))
+	@for corner in $(LINEARITY_CORNERS); do echo $$corner; done | \
+	  xargs -P $(LINEARITY_JOBS) -n 1 sh -c 'signoff sim $(CONFIG) twotone --corner $$0 --samples 0 \
+	    --out build/intermod/$$0/twotone > build/intermod/$$0/twotone.txt 2>&1; status=$$?; \
+	    echo "exit $$status" >> build/intermod/$$0/twotone.txt; echo "twotone $$0 exit $$status"'
+	@status=0; for corner in $(LINEARITY_CORNERS); do \
+	  $(PYTHON) -m fulnar.linearity intermod --corner $$corner --runs build/intermod/$$corner \
+	    --points $(INTERMOD_POINTS) --twotone build/intermod/$$corner/twotone \
+	    --out doc/data/intermod_$$corner.csv || status=1; \
+	done; exit $$status
 
 sizing:
 	$(PYTHON) -m fulnar.sizing
