@@ -1,12 +1,10 @@
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from fulnar.spectrum import SpectrumError, tone_amplitude
-from fulnar.twotone import TwoToneError, WINDOWS, available_dbm, power_dbm
-from fulnar.wrdata import DataError, read
+from fulnar import post
+from fulnar.spectrum import tone_amplitude
+from fulnar.twotone import WINDOWS, available_dbm, power_dbm
 
 TONE = 2.44e9
 FILE_NAME = "compression.dat"
@@ -87,17 +85,7 @@ def compression_point(pin_dbm, gain_db, drop_db, reference=SMALL_SIGNAL_DBM):
 # MAIN
 
 def main():
-    try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise CompressionError("SIGNOFF_DIR is not set")
-        figures = measure(read(Path(folder) / FILE_NAME, COLUMNS))
-    except (CompressionError, DataError, SpectrumError, TwoToneError, OSError) as error:
-        print(f"compression: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return post.main("compression", FILE_NAME, COLUMNS, measure, (CompressionError,))
 
 
 if __name__ == "__main__":

@@ -1,12 +1,9 @@
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from fulnar.spectrum import SpectrumError
-from fulnar.twotone import AGREEMENT_DB, TwoToneError, WINDOWS, window_iip3
-from fulnar.wrdata import DataError, read
+from fulnar import post
+from fulnar.twotone import AGREEMENT_DB, WINDOWS, window_iip3
 
 FILE_NAME = "intermod.dat"
 COLUMNS = ("time", "source", "rfout")
@@ -70,7 +67,8 @@ def extrapolate(pin_dbm, fundamental_dbm, im3_dbm, low_dbm, high_dbm):
         raise IntermodError(f"{inside.sum()} points lie from {low_dbm:g} to {high_dbm:g} dBm, and a fit needs three")
     fundamental = line(x[inside], np.asarray(fundamental_dbm, dtype=float)[inside])
     product = line(x[inside], np.asarray(im3_dbm, dtype=float)[inside])
-    if product[0] - fundamental[0] <= 0:
+    # Lines of equal slope, to rounding, meet nowhere
+    if product[0] - fundamental[0] <= 1e-9:
         raise IntermodError(
             f"IM3 rises by {product[0]:.3f} dB per dB and the fundamental by {fundamental[0]:.3f}, so the lines never meet")
     return {
@@ -93,17 +91,7 @@ def law_misses(figures, tolerance=SLOPE_TOLERANCE):
 # MAIN
 
 def main():
-    try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise IntermodError("SIGNOFF_DIR is not set")
-        figures = measure(read(Path(folder) / FILE_NAME, COLUMNS))
-    except (IntermodError, DataError, SpectrumError, TwoToneError, OSError) as error:
-        print(f"intermod: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return post.main("intermod", FILE_NAME, COLUMNS, measure, (IntermodError,))
 
 
 if __name__ == "__main__":
