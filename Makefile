@@ -88,7 +88,7 @@ LINEARITY_JOBS ?= 2
 LINEARITY_CORNERS := tt fast_hot
 COMPRESSION_POINTS := -40 -38 -36 -34 -32 -30 -28 -26 -24 -22 -20 -19 -18 -17 -16 -15 -14 -13 -12 \
   -11 -10 -9 -8 -7 -6 -5 -4 -3
-INTERMOD_POINTS := -45 -43 -41 -39 -37 -35 -33 -31 -29 -27 -25
+INTERMOD_POINTS := -45 -44 -43 -42 -41 -40 -39 -38 -37 -36 -35 -34 -33 -32 -31 -30 -29 -28 -27 -26 -25
 
 # One run of bench $(1) for each corner and each input power of $(2), its output and exit status in a .txt beside it
 define linearity_sweep

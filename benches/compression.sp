@@ -5,6 +5,7 @@
 * The source amplitude is 2 sqrt(2 R P), twice the matched port's peak voltage.
 * The make target sets pin_dbm for each run, and -40 dBm stands for a run by hand.
 .param pin_dbm=-40
+* Written without spaces, since signoff's check that a deck uses each --at parameter misses a name after a space
 .param tone_v={2*sqrt(2*50*1e-3*pow(10,pin_dbm/10))}
 vtone source 0 sin(0 {tone_v} 2.44g)
 rsrc source rfin 50

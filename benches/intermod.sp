@@ -5,6 +5,7 @@
 * As in the two-tone bench, with the power per tone a parameter. The make target sets pin_dbm
 * for each run, and -35 dBm stands for a run by hand.
 .param pin_dbm=-35
+* Written without spaces, since signoff's check that a deck uses each --at parameter misses a name after a space
 .param tone_v={2*sqrt(2*50*1e-3*pow(10,pin_dbm/10))}
 vtone1 tone1 0 sin(0 {tone_v} 2.42g)
 vtone2 source tone1 sin(0 {tone_v} 2.46g)

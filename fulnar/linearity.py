@@ -19,8 +19,11 @@ TWOTONE_CONFIG = "signoff/fulnar.toml"
 COMPRESSION_COLUMNS = ("pin_dbm", "pout_dbm", "gain_db")
 INTERMOD_COLUMNS = ("pin_dbm", "fundamental_dbm", "im3_dbm")
 
-# Low-power points on which the slopes and the extrapolated IIP3 rest
-FIT_RANGE = (-45.0, -35.0)
+# Low-power points on which the slopes and the extrapolated IIP3 rest. Each point's own IIP3 stays
+# within 0.03 dB up to -39 dBm at tt and fast_hot and rises from -37 dBm on. The lines run 32 dB past
+# the range to meet, so a fit to -35 dBm, where IM3 rises 2.98 to 2.99 dB a dB,
+# reads 0.2 dB higher.
+FIT_RANGE = (-45.0, -39.0)
 
 
 class RunError(Exception):

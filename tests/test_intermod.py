@@ -259,7 +259,7 @@ def test_failed_run_leaves_no_data(tmp_path):
 
 # RECORD
 
-POINTS = [-45.0, -43.0, -41.0, -39.0, -37.0, -35.0, -33.0, -31.0]
+POINTS = [-45.0, -44.0, -43.0, -42.0, -41.0, -40.0, -39.0, -37.0, -35.0, -33.0, -31.0]
 
 
 def sweep_runs(tmp_path, im3_slope=3.0, skip=(), twotone=True):
@@ -292,7 +292,7 @@ def test_record_of_a_full_sweep(tmp_path):
     assert [row[0] for row in rows] == POINTS
     assert rows[0] == [-45.0, -27.0, -75.0]
     assert figures == {
-        "fit_low_dbm": (-45.0, "dBm"), "fit_high_dbm": (-35.0, "dBm"),
+        "fit_low_dbm": (-45.0, "dBm"), "fit_high_dbm": (-39.0, "dBm"),
         "fundamental_slope": (1.0, "-"), "im3_slope": (3.0, "-"),
         "iip3_fit_dbm": (-21.0, "dBm"), "twotone_iip3_dbm": (-6.91, "dBm")}
 
@@ -312,7 +312,7 @@ def test_record_says_when_the_law_fails(tmp_path, slope):
     status, keys, figures, _, rows = record_of(tmp_path, sweep_runs(tmp_path, im3_slope=slope))
     assert status == 1
     assert keys["status"] == (
-        f"failed: the im3 slope is {slope:.3f}, not 3 within 0.1 from -45 to -35 dBm, so the products "
+        f"failed: the im3 slope is {slope:.3f}, not 3 within 0.1 from -45 to -39 dBm, so the products "
         "do not follow their small-signal law there and iip3_fit_dbm does not stand")
     assert figures["im3_slope"] == (slope, "-")
     assert len(rows) == len(POINTS)
@@ -331,10 +331,10 @@ def test_record_of_a_failed_run(tmp_path):
 
 
 def test_record_with_too_few_points(tmp_path):
-    runs = sweep_runs(tmp_path, skip=[-45.0, -43.0, -41.0, -39.0])
+    runs = sweep_runs(tmp_path, skip=[-45.0, -44.0, -43.0, -42.0, -41.0])
     status, keys, figures, _, _ = record_of(tmp_path, runs)
     assert status == 1
-    assert "fit: 2 points lie from -45 to -35 dBm, and a fit needs three" in keys["status"]
+    assert "fit: 2 points lie from -45 to -39 dBm, and a fit needs three" in keys["status"]
     assert "iip3_fit_dbm" not in figures
     assert figures["twotone_iip3_dbm"] == (-6.91, "dBm")
 
