@@ -1,10 +1,12 @@
 import argparse
+import math
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 from fulnar import compression, intermod
+from fulnar.wrdata import number
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 EXIT = re.compile(r"^exit (\d+)$")
@@ -43,9 +45,11 @@ def figures_of(text, source):
         if name in figures:
             raise RunError(f"{source} prints {name} twice")
         try:
-            figures[name] = float(value)
+            figures[name] = number(value)
         except ValueError:
             raise RunError(f"{source} prints {name} = {value}, not a number") from None
+        if not math.isfinite(figures[name]):
+            raise RunError(f"{source} prints {name} = {value}, not a finite number")
     return figures
 
 

@@ -325,6 +325,10 @@ def test_record_without_small_signal_run(tmp_path):
      "no single exit line"),
     (lambda folder: next(folder.glob("spec/compression/*/post.log")).write_bytes(
         (CASES / "linearity_garbled_post.log").read_bytes()), "pout_dbm = 6.4O00, not a number"),
+    (lambda folder: next(folder.glob("spec/compression/*/post.log")).write_text(
+        "pin_dbm = -20.0000\npout_dbm = nan\ngain_db = 17.0000\n"), "pout_dbm = nan, not a finite number"),
+    (lambda folder: next(folder.glob("spec/compression/*/post.log")).write_text(
+        "pin_dbm = -20.0000\npout_dbm = 1_0\ngain_db = 17.0000\n"), "pout_dbm = 1_0, not a number"),
     (lambda folder: next(folder.glob("spec/compression/*/post.log")).unlink(), "0 post logs"),
     (lambda folder: next(folder.glob("spec/compression/*/post.log")).write_text(""), "prints no figures"),
     (lambda folder: next(folder.glob("spec/compression/*/post.log")).write_text(
