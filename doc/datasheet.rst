@@ -293,6 +293,24 @@ and its status. A failed record is drawn as far as it goes and marked failed.
    :start-after: .. part: curves
    :end-before: .. end: curves
 
+Large signals
+~~~~~~~~~~~~~
+
+The gain compresses more gently than a cubic of the two-tone IIP3 would
+(which puts P1dB near -16.5 dBm at tt), because the mean cascode current
+rises with drive, from 4.0 mA at -40 dBm to 8.4 mA at -12 dBm and 13.1 mA at
+-6 dBm, and the supply current with it (4.3, 8.8 and 13.8 mA). Above about
+-8 dBm the output stays near 9.0 dBm at tt and 9.35 dBm at fast_hot. These
+currents come from copies of the compression deck at tt with the currents
+probed (extracted core, lumped coils), outside the make targets.
+
+The specification's Vce row is judged in the two-tone test at -35 dBm per
+tone, where no HBT's Vce passes 1.3 V. At -12 dBm the collector swings up to
+2.81 V and at -6 dBm up to 3.28 V (same probes). The input power at which an
+HBT's Vce peak reaches 1.6 V has not been measured, so the figures of this
+sheet hold for inputs up to -35 dBm per tone, and larger inputs are not
+characterised for the HBTs' voltage limit.
+
 Model against simulation
 ------------------------
 

@@ -641,6 +641,59 @@ passed: -4.85 dB at 2.44 GHz at tt, and -3.9 dB at 2.0 GHz at the slow
 corners, the least rejection on the curve. Cdec does not change the figure at
 the pin. It only loads the source, by about 0.2 dB at 2.44 GHz.
 
+Linearity
+---------
+
+``make compression`` and ``make intermod`` (outside CI) sweep the input power
+at tt and at fast_hot, the corner of least IIP3, on the extracted core with
+the coils lumped at Q = 10. Their records are doc/data/compression_CORNER.csv
+and doc/data/intermod_CORNER.csv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - fast_hot
+   * - small-signal gain at -40 dBm (dB)
+     - 18.32
+     - 17.81
+   * - input P1dB (dBm)
+     - -12.69
+     - -10.58
+   * - input power at 3 dB compression (dBm)
+     - -6.47
+     - -5.53
+   * - fundamental slope, -45 to -39 dBm per tone
+     - 1.000
+     - 1.001
+   * - IM3 slope, -45 to -39 dBm per tone
+     - 3.001
+     - 2.994
+   * - IIP3 from the fitted lines (dBm)
+     - -7.00
+     - -7.29
+   * - IIP3 of the two-tone bench at -35 dBm (dBm)
+     - -6.91
+     - -7.33
+
+- IM3 is the larger product, which is the one at 2.38 GHz at every point. It
+  stands 4 to 5 dB above the one at 2.50 GHz at tt and 2.3 dB above it at
+  fast_hot. We have not traced the asymmetry.
+- Each point's own IIP3 stays within 0.03 dB from -45 to -39 dBm and rises
+  from -37 dBm, by 0.9 dB at -25 dBm (tt). A fit up to -35 dBm reads IIP3
+  0.2 dB higher, since the lines meet 32 dB beyond the range.
+- The gain compresses more gently than a cubic of the two-tone IIP3, which
+  would put P1dB at -16.5 dBm at tt. The mean cascode current rises with
+  drive, from 4.0 mA at -40 dBm to 8.4 mA at -12 dBm and 13.1 mA at -6 dBm
+  (tt, scratch copies of the compression deck with the currents probed), and
+  the higher gm holds the gain up.
+- Above about -8 dBm the gain falls about 1 dB per dB. Q1's Vce falls to
+  0.08 V at the trough at -6 dBm, and the output stays near 9.0 dBm (tt) and
+  9.35 dBm (fast_hot) from -5 to -3 dBm.
+- At -12 dBm the collector reaches 2.81 V (tt, same probes). The input power
+  at which an HBT's Vce peak reaches 1.6 V has not been measured.
+
 Noise and gain model
 --------------------
 
@@ -910,6 +963,7 @@ Flow notes
 Not run yet
 -----------
 
-- The IM3 slope from -45 to -25 dBm per tone.
+- Compression and intermodulation at slow_cold, slow_hot and fast_cold.
+- The input power at which an HBT's Vce peak reaches 1.6 V.
 - Mismatch of the core's own mirror row (signoff/fulnar_core.toml), which runs
   at the five corners without samples.

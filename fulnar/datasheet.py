@@ -65,12 +65,12 @@ SWEEP_COLUMNS = ("freq_ghz", "s11_db", "s21_db", "s12_db", "s22_db", "k", "nf_db
 COMPRESSION_CORNERS = ("tt", "fast_hot")
 COMPRESSION_COLUMNS = ("pin_dbm", "pout_dbm", "gain_db")
 COMPRESSION_GAIN = "small_signal_gain_db"
-COMPRESSION_P1DB = "ip1db_dbm"
+COMPRESSION_P1DB = "input_p1db_dbm"
 INTERMOD_CORNERS = ("tt", "fast_hot")
 INTERMOD_COLUMNS = ("pin_dbm", "fundamental_dbm", "im3_dbm")
 INTERMOD_SLOPES = ("fundamental_slope", "im3_slope")
-INTERMOD_RANGE = ("fit_start_dbm", "fit_stop_dbm")
-INTERMOD_IIP3 = "iip3_dbm"
+INTERMOD_RANGE = ("fit_low_dbm", "fit_high_dbm")
+INTERMOD_IIP3 = "iip3_fit_dbm"
 # The drawn lines cross within this of the record's IIP3, or the record is not self-consistent
 INTERMOD_AGREEMENT_DB = 0.05
 PSRR_CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
@@ -853,6 +853,8 @@ def record_view(record):
     """What a record's run simulated, in the datasheet's words."""
     if record.run.startswith("signoff ") and "core extracted" in record.run and "coils lumped" in record.run:
         return "extracted core, lumped coils"
+    if record.run.startswith("make sizing") and " model --corner " in record.run:
+        return "model, sizing bench on the schematic"
     return record.run
 
 
@@ -971,12 +973,17 @@ def plot_model_ic(path, sweep, points):
     drawn({"sweep": sweep, "points": points})
     figure, (axes,) = canvas()
     axes.semilogx(sweep.columns["ic_ma"], sweep.columns["nf_model_db"], label="NF, model")
-    axes.semilogx(sweep.columns["ic_ma"], sweep.columns["nfmin_model_db"], label="NFmin, model")
+    axes.semilogx(sweep.columns["ic_ma"], sweep.columns["nfmin_model_db"], label="NFmin of Q1 in the core, model")
     axes.semilogx(points.columns["ic_ma"], points.columns["nfmin_sizing_db"], marker="o", linestyle="",
                   label="NFmin, sizing bench (ngspice)")
     axes.semilogx(points.columns["ic_ma"], points.columns["nfmin_model_db"], marker="x", linestyle="",
-                  label="NFmin, model at those points")
-    finish(axes, "collector current of Q1 (mA)", "dB at 2.44 GHz")
+                  label="NFmin, equation at those points")
+    # Plain numbers on the log axis, whose default labels overlap
+    from matplotlib.ticker import NullFormatter, ScalarFormatter
+    axes.set_xticks([1, 2, 3, 5, 10, 20])
+    axes.xaxis.set_major_formatter(ScalarFormatter())
+    axes.xaxis.set_minor_formatter(NullFormatter())
+    finish(axes, "collector current of Q1, twelve Nx=10 (mA)", "dB at 2.44 GHz")
     save(figure, path, f"Noise against Q1's current at {sweep.corner}", (sweep, points))
 
 

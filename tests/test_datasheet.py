@@ -166,7 +166,7 @@ def test_intermod_lines_cross_at_the_known_intercept():
 
 
 def test_intermod_record_whose_intercept_disagrees_fails(tmp_path):
-    path = variant(tmp_path, "record_intermod.csv", "iip3_dbm = -7 dBm", "iip3_dbm = -7.5 dBm")
+    path = variant(tmp_path, "record_intermod.csv", "iip3_fit_dbm = -7 dBm", "iip3_fit_dbm = -7.5 dBm")
     with pytest.raises(DataError, match="cross at -7.00 dBm, where the record's IIP3 is -7.50"):
         intermod_lines(read_record(path, INTERMOD))
 

@@ -62,7 +62,7 @@ def compression(folder):
         curve = gain - drop
         write(folder / f"compression_{corner}.csv", corner, ("pin_dbm", "pout_dbm", "gain_db"),
               zip(pin, pin + curve, curve),
-              [("small_signal_gain_db", curve[0], "dB"), ("ip1db_dbm", p1db, "dBm")])
+              [("small_signal_gain_db", curve[0], "dB"), ("input_p1db_dbm", p1db, "dBm")])
 
 
 def intermod(folder):
@@ -76,8 +76,8 @@ def intermod(folder):
         crossing = (offset1 - offset3) / (slope3 - slope1)
         write(folder / f"intermod_{corner}.csv", corner, ("pin_dbm", "fundamental_dbm", "im3_dbm"),
               zip(pin, fundamental, im3),
-              [("fundamental_slope", slope1, "-"), ("im3_slope", slope3, "-"), ("fit_start_dbm", FIT[0], "dBm"),
-               ("fit_stop_dbm", FIT[1], "dBm"), ("iip3_dbm", crossing, "dBm")])
+              [("fundamental_slope", slope1, "-"), ("im3_slope", slope3, "-"), ("fit_low_dbm", FIT[0], "dBm"),
+               ("fit_high_dbm", FIT[1], "dBm"), ("iip3_fit_dbm", crossing, "dBm")])
 
 
 def psrr(folder):
