@@ -702,6 +702,8 @@ equation of bipolar noise theory, as "A 1.5 GHz to 2.0 GHz low noise amplifier
 in 0.18 um SiGe BiCMOS" gives it (its equation (1), section "SiGe HBT device
 parameters"):
 
+.. code-block:: text
+
    Fmin = 1 + n / beta + sqrt((2 Ic / Vt)(rb + re)(f / fT)^2 (1 + fT^2 / (beta f^2)) + n^2 / beta)
 
 At a device temperature T the excess over 1 is scaled by T / T0, since the
@@ -709,12 +711,12 @@ source stays at 290 K. The model adds the terms that the noise bench's
 contribution list shows to matter, each as a share of F - 1:
 
 - Lg coil loss, (T / T0) R_Lg / Rs, with R_Lg = omega Lg / Q.
-- Rb feed, (T / T0) Re(Y_Rb) |Zs + Z_Lg + Z_Cin|^2 / Rs.
+- Rb feed, (T / T0) Re(Y_Rb) abs(Zs + Z_Lg + Z_Cin)^2 / Rs.
 - Le coil loss, through the stage's own transfer of a voltage in the
   emitter.
 - Q1 at its optimum source (the equation), Q1 beyond the equation (what the
   degenerated stage's exact Fmin adds) and the source's mismatch against the
-  stage's Zopt, Rn / Gs |Ys - Yopt|^2.
+  stage's Zopt, Rn / Gs abs(Ys - Yopt)^2.
 - Q2, whose noise voltage drives the admittance at mid, Q1's Cmu feedback
   through the input loop included.
 - The output tank's losses (Rsh and Lc) at coll.
