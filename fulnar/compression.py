@@ -5,6 +5,7 @@ import numpy as np
 from fulnar import post
 from fulnar.spectrum import tone_amplitude
 from fulnar.twotone import WINDOWS, available_dbm, power_dbm
+from fulnar.wrdata import power_sweep
 
 TONE = 2.44e9
 FILE_NAME = "compression.dat"
@@ -48,16 +49,10 @@ def measure(waves, windows=WINDOWS):
 
 def table(pin_dbm, gain_db):
     """Input powers and gains in rising order of input power, each power once."""
-    pin = np.asarray(pin_dbm, dtype=float)
-    gain = np.asarray(gain_db, dtype=float)
-    if pin.ndim != 1 or pin.shape != gain.shape or pin.size < 2:
-        raise CompressionError(f"a sweep needs two or more input powers, each with its gain, not {pin.size}")
-    if not (np.isfinite(pin).all() and np.isfinite(gain).all()):
-        raise CompressionError("a sweep holds NaN or infinity")
-    order = np.argsort(pin)
-    pin, gain = pin[order], gain[order]
-    if not (np.diff(pin) > 0).all():
-        raise CompressionError("an input power stands twice in the sweep")
+    try:
+        pin, gain = power_sweep(pin_dbm, gain_db, "sweep")
+    except ValueError as error:
+        raise CompressionError(str(error)) from None
     return pin, gain
 
 

@@ -4,6 +4,7 @@ import numpy as np
 
 from fulnar import post
 from fulnar.twotone import AGREEMENT_DB, WINDOWS, window_iip3
+from fulnar.wrdata import power_sweep
 
 FILE_NAME = "intermod.dat"
 COLUMNS = ("time", "source", "rfout")
@@ -47,14 +48,10 @@ def measure(waves, windows=WINDOWS):
 
 def line(pin_dbm, power_dbm):
     """Slope and intercept of the least-squares line through the points."""
-    x = np.asarray(pin_dbm, dtype=float)
-    y = np.asarray(power_dbm, dtype=float)
-    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
-        raise IntermodError(f"a fit needs two or more points, each with its power, not {x.size}")
-    if not (np.isfinite(x).all() and np.isfinite(y).all()):
-        raise IntermodError("a fit holds NaN or infinity")
-    if np.unique(x).size != x.size:
-        raise IntermodError("an input power stands twice in the fit")
+    try:
+        x, y = power_sweep(pin_dbm, power_dbm, "fit")
+    except ValueError as error:
+        raise IntermodError(str(error)) from None
     slope, intercept = np.polyfit(x, y, 1)
     return float(slope), float(intercept)
 

@@ -12,6 +12,24 @@ class DataError(ValueError):
     pass
 
 
+def power_sweep(pin_dbm, values, what):
+    """Input powers and their values as arrays in rising order of power, or ValueError.
+
+    A sweep needs two or more points of finite numbers, and no input power twice.
+    """
+    pin = np.asarray(pin_dbm, dtype=float)
+    found = np.asarray(values, dtype=float)
+    if pin.ndim != 1 or pin.shape != found.shape or pin.size < 2:
+        raise ValueError(f"a {what} needs two or more input powers, each with its value, not {pin.size}")
+    if not (np.isfinite(pin).all() and np.isfinite(found).all()):
+        raise ValueError(f"a {what} holds NaN or infinity")
+    order = np.argsort(pin, kind="stable")
+    pin, found = pin[order], found[order]
+    if not (np.diff(pin) > 0).all():
+        raise ValueError(f"an input power stands twice in the {what}")
+    return pin, found
+
+
 def number(text):
     """Value of one decimal field, or ValueError."""
     value = float(text)

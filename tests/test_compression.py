@@ -324,7 +324,7 @@ def test_record_without_small_signal_run(tmp_path):
     (lambda folder: folder.with_name(folder.name + ".txt").write_text("compression tt pin_dbm=-20.0: running\n"),
      "no single exit line"),
     (lambda folder: next(folder.glob("spec/compression/*/post.log")).write_bytes(
-        (CASES / "linearity_garbled_post.log").read_bytes()), "pout_dbm = 6.4O00, not a number"),
+        (CASES / "linearity_garbled_post.txt").read_bytes()), "pout_dbm = 6.4O00, not a number"),
     (lambda folder: next(folder.glob("spec/compression/*/post.log")).write_text(
         "pin_dbm = -20.0000\npout_dbm = nan\ngain_db = 17.0000\n"), "pout_dbm = nan, not a finite number"),
     (lambda folder: next(folder.glob("spec/compression/*/post.log")).write_text(

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from fulnar.wrdata import DataError, number, read
+from fulnar.wrdata import DataError, number, power_sweep, read
 
 TEXT = " time v(a) s_1_1 s_1_1\n 0.0e+00 1.5e+00 2.0e-01 -3.0e-01\n 1.0e-09 -2.5e+00 4.0e-01 5.0e-01\n"
 
@@ -71,3 +71,23 @@ def test_column_pair_apart_fails(tmp_path):
     path.write_text(" a b a\n 1 2 3\n")
     with pytest.raises(DataError, match="2 columns"):
         read(path, ("a",))
+
+
+# POWER SWEEPS
+
+def test_power_sweep_sorts_in_both_orders():
+    for pin, values in (([-40.0, -30.0], [18.0, 17.0]), ([-30.0, -40.0], [17.0, 18.0])):
+        found_pin, found = power_sweep(pin, values, "sweep")
+        assert list(found_pin) == [-40.0, -30.0]
+        assert list(found) == [18.0, 17.0]
+
+
+@pytest.mark.parametrize("pin, values, message", [
+    ([-40.0], [18.0], "two or more"),
+    ([-40.0, -30.0], [18.0], "two or more"),
+    ([-40.0, float("nan")], [18.0, 17.0], "NaN"),
+    ([-40.0, -40.0], [18.0, 17.0], "twice"),
+])
+def test_power_sweep_refuses_a_bad_sweep(pin, values, message):
+    with pytest.raises(ValueError, match=message):
+        power_sweep(pin, values, "sweep")
