@@ -305,11 +305,35 @@ currents come from copies of the compression deck at tt with the currents
 probed (extracted core, lumped coils), outside the make targets.
 
 The specification's Vce row is judged in the two-tone test at -35 dBm per
-tone, where no HBT's Vce passes 1.3 V. At -12 dBm the collector swings up to
-2.81 V and at -6 dBm up to 3.28 V (same probes). The input power at which an
-HBT's Vce peak reaches 1.6 V has not been measured, so the figures of this
-sheet hold for inputs up to -35 dBm per tone, and larger inputs are not
-characterised for the HBTs' voltage limit.
+tone, where no HBT's Vce passes 1.3 V. With one 2.44 GHz tone the cascode Q2
+is the HBT that reaches 1.6 V first:
+
+.. list-table::
+   :header-rows: 1
+
+   * - input (dBm)
+     - Q2 Vce peak, tt (V)
+     - Q2 Vce peak, fast_cold (V)
+     - Q1 Vce peak, tt (V)
+   * - -25
+     - 1.27
+     - 1.46 (at -24 dBm)
+     - 0.94
+   * - -20
+     - 1.41
+     - 1.59
+     - 0.96
+   * - -15
+     - 1.64
+     - 1.71 (at -18 dBm)
+     - 0.99
+
+Q2 reaches 1.6 V near -16 dBm at tt and near -20 dBm at fast_cold, the corner
+of the highest two-tone Vce peak. We therefore rate fulnar for inputs up to
+-20 dBm. These peaks come from copies of the compression deck with the
+HBT terminals probed (signoff sim benches/linearity.toml compression at tt and
+fast_cold, extracted core, lumped coils), outside the make targets. The other
+corners were not run.
 
 Model against simulation
 ------------------------

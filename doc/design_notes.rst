@@ -691,8 +691,11 @@ and doc/data/intermod_CORNER.csv.
 - Above about -8 dBm the gain falls about 1 dB per dB. Q1's Vce falls to
   0.08 V at the trough at -6 dBm, and the output stays near 9.0 dBm (tt) and
   9.35 dBm (fast_hot) from -5 to -3 dBm.
-- At -12 dBm the collector reaches 2.81 V (tt, same probes). The input power
-  at which an HBT's Vce peak reaches 1.6 V has not been measured.
+- Q2 is the first HBT to reach the 1.6 V Vce limit with one tone: 1.41 V at
+  -20 dBm and 1.64 V at -15 dBm at tt, and 1.59 V at -20 dBm and 1.71 V at
+  -18 dBm at fast_cold. Q1 stays below 1.02 V. (Scratch copies of the
+  compression deck with the HBT terminals probed, extracted core.) The
+  datasheet rates the input up to -20 dBm.
 
 Noise and gain model
 --------------------
@@ -966,6 +969,7 @@ Not run yet
 -----------
 
 - Compression and intermodulation at slow_cold, slow_hot and fast_cold.
-- The input power at which an HBT's Vce peak reaches 1.6 V.
+- The single-tone input at which Q2's Vce peak reaches 1.6 V at slow_cold, slow_hot
+  and fast_hot (tt and fast_cold were run).
 - Mismatch of the core's own mirror row (signoff/fulnar_core.toml), which runs
   at the five corners without samples.
