@@ -317,7 +317,7 @@ is the HBT that reaches 1.6 V first:
      - Q1 Vce peak, tt (V)
    * - -25
      - 1.27
-     - 1.46 (at -24 dBm)
+     - 1.42 (at -24 dBm)
      - 0.94
    * - -20
      - 1.41
