@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from fulnar import extract, model
+from fulnar import extract, model, noise
 from fulnar.deck import BenchError, render, run_deck, single
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -214,7 +214,8 @@ def measure(environment):
                          f"{q1.device.ic * 1e3:.4g} mA, so the two operating points differ")
     vcb2 = single(amplifier, "vcoll", "amplifier") - single(amplifier, "vvb2", "amplifier")
     cascode = run("cascode", dict(
-        HEADER=header, FREQ=common["FREQ"], NODESET=nodeset(["xq"], ""), IC2=f"{ic2:.12g}", VCB=f"{vcb2:.12g}", VSUB=f"{-vmid:.12g}"), run_dir)
+        HEADER=header, FREQ=common["FREQ"], NODESET=nodeset(["xq"], ""),
+        IC2=f"{ic2:.12g}", VCB=f"{vcb2:.12g}", VSUB=f"{-vmid:.12g}"), run_dir)
     q2 = extract.device(single(cascode, "ic", "cascode"), single(cascode, "ib", "cascode"),
                         complex_of(cascode, "h11", "cascode"), complex_of(cascode, "h21", "cascode"),
                         complex_of(cascode, "y12", "cascode"), temperature, model.FREQUENCY)
@@ -234,8 +235,7 @@ def measure(environment):
     )
     return {
         "q1": q1.device, "q2": q2.device, "network": network,
-        "q1_extraction": q1, "q2_extraction": q2,
-        "nf_spice_db": model.db(1.0 + inoise**2 / (model.FOUR_KT0 * model.SOURCE_OHMS)),
+        "nf_spice_db": noise.noise_figure_db(inoise, model.SOURCE_OHMS),
         "gain_spice_db": 20.0 * math.log10(abs(gain_spice)),
     }
 
@@ -296,7 +296,8 @@ def main():
         measured = measure(os.environ)
         prediction = model.predict(measured["q1"], measured["q2"], measured["network"])
         found = figures(measured, prediction)
-    except (BenchError, extract.ExtractionError, model.ModelError, ValueError, ZeroDivisionError) as error:
+    except (BenchError, extract.ExtractionError, model.ModelError, noise.MeasureError, ValueError,
+            ZeroDivisionError) as error:
         print(f"modelbench: {error}", file=sys.stderr)
         return 1
 
