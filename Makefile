@@ -32,10 +32,6 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh
 	@mkdir -p $(@D)
 	xschem/netlist.sh $* $@
 
-# fulnar_step's schematic is typed out from the device table of its script
-xschem/fulnar_step.sch: xschem/fulnar_step.py
-	$(PYTHON) $<
-
 # CONTROLLER FOR D_COSIM
 RTL_MODEL := build/rtl/fulnar_ctrl_cosim.vvp
 

@@ -11,7 +11,7 @@ vref feed ibias 0
 vemit emit 0 0
 rload rfout 0 50
 
-xdut 0 emit vcc rfout vcc ibias 0 mid vb2 tap fulnar_core
+xdut 0 emit vcc rfout vcc ibias 0 mid vb2 tap 0 fulnar_core
 
 .control
 set num_threads=1

@@ -27,7 +27,7 @@ rhold1 hold_sel1 0 1k
 rhold0 hold_sel0 0 1k
 coverload overload 0 1p
 
-xdut rfin rfout vcc ibias 0 vcc_steer vdd_lv gain_lo clk rst_n hold_sel1 hold_sel0 overload fulnar
+xdut rfin rfout vcc ibias 0 0 vcc_steer vdd_lv gain_lo clk rst_n hold_sel1 hold_sel0 overload fulnar
 
 .save v(source) v(rfout) v(vcc) i(vcc) @iref[current] v(ibias) v(xdut.emit) v(xdut.coll)
 + v(xdut.mid) v(xdut.xcore.refe) l.xdut.xle.l1#branch v(vcc_steer) i(vsteer) v(vdd_lv) i(vlv) v(overload)

@@ -31,7 +31,7 @@ rhold1 hold_sel1 0 1k
 rhold0 hold_sel0 0 1k
 coverload overload 0 1p
 
-xdut rfin rfout vcc ibias 0 vcc_steer vdd_lv gain_lo clk rst_n hold_sel1 hold_sel0 overload fulnar
+xdut rfin rfout vcc ibias 0 0 vcc_steer vdd_lv gain_lo clk rst_n hold_sel1 hold_sel0 overload fulnar
 
 .control
 set num_threads=1

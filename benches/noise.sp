@@ -13,7 +13,7 @@ vrequest request 0 {gain_lo*vdd_lv}
 rrequest request gain_lo 1k
 rlo request lo 1k
 cflag flag 0 10f
-xdut rfin rfout vcc ibias 0 vcc_steer vdd_lv gain_lo lo flag fulnar_ac
+xdut rfin rfout vcc ibias 0 0 vcc_steer vdd_lv gain_lo lo flag fulnar_ac
 
 * SOURCE AND LOAD
 * Both resistors are noiseless, so inoise holds the amplifier alone and the post script adds the 290 K source.

@@ -13,7 +13,7 @@ vrequest request 0 0
 rrequest request gain_lo 1k
 rlo request lo 1k
 cflag flag 0 10f
-xdut rfin rfout vcc ibias 0 vcc_steer vdd_lv gain_lo lo flag fulnar_ac
+xdut rfin rfout vcc ibias 0 0 vcc_steer vdd_lv gain_lo lo flag fulnar_ac
 
 * PORTS
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50

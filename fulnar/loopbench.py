@@ -21,7 +21,7 @@ BREAK_NETS = (DEVICE_SIDE, PROBE, "vloop", "iloop", "eloop")
 
 # Nets of the bench that each pin of the amplifier is tied to
 # High gain: gain_lo and lo low, the steering rail on vcc
-PINS = {"rfin": "rfin", "rfout": "rfout", "vcc": "vcc", "ibias": "ibias", "vss": "0", "vcc_steer": "vcc",
+PINS = {"rfin": "rfin", "rfout": "rfout", "vcc": "vcc", "ibias": "ibias", "vss": "0", "vss_rf": "0", "vcc_steer": "vcc",
         "vdd_lv": "vdd_lv", "gain_lo": "0", "lo": "0", "flag": "flag"}
 
 START = 1e3

@@ -14,7 +14,7 @@ TOP = ROOT / "spice" / "fulnar.spice"
 CORE = "fulnar_core"
 STAGE = "fulnar_stage"
 CUT_PORTS = ["mid", "vb2", "base", "feed"]
-RF_GROUND = {"vss", "vcc", "ibias", "vb2", "refb", "refe"}
+RF_GROUND = {"vss", "vss_rf", "vcc", "ibias", "vb2", "refb", "refe"}
 
 # At 85 C the HBT self-heating network warns and ngspice falls back on gmin stepping while
 # the operating point is found. That operating point equals the settled power-up transient

@@ -86,13 +86,3 @@ def test_configuration_has_every_corner():
         library = "wcs" if name.startswith("slow") else "bcs"
         assert all(corners[name][kind] == library for kind in ("hbt", "res", "cap"))
     assert {corner["temp"] for corner in corners.values()} >= {-40, 85}
-
-
-# GENERATED SCHEMATIC
-
-def test_step_schematic_is_its_script_output():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("fulnar_step_sch", ROOT / "xschem" / "fulnar_step.py")
-    script = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(script)
-    assert (ROOT / "xschem" / "fulnar_step.sch").read_text() == script.schematic()

@@ -105,18 +105,18 @@ T {22.5 ohm, N times the Le model's series resistance} 620 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 900 -800 0 0 {name=Rtop w=0.5e-6 l=90e-6 model=rsil body=vss spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 900 -830 0 0 {name=l71 lab=vcc}
 C {devices/lab_pin.sym} 900 -770 0 0 {name=l72 lab=vb2}
-T {Eight equal 1.23 k units, one over seven, put vb2 at 0.875 vcc with 0.2 mA, and tap at 0.5 vcc for the gain step's off level. Equal units keep the ratio through process and temperature} 920 -760 0 0 0.2 0.2 {}
+T {Eight equal 1.23 k units, one over seven, put vb2 at 0.875 vcc with 0.2 mA, and tap at 0.75 vcc for the gain step's off level, about 0.25 V below vb2. Equal units keep the ratio through process and temperature} 920 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 900 -1000 0 0 {name=Rbot_a w=0.5e-6 l=90e-6 model=rsil body=vss spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 900 -1030 0 0 {name=lb0t lab=vb2}
-C {devices/lab_pin.sym} 900 -970 0 0 {name=lb0b lab=div1}
+C {devices/lab_pin.sym} 900 -970 0 0 {name=lb0b lab=tap}
 C {sg13g2_pr/rsil.sym} 1050 -1000 0 0 {name=Rbot_b w=0.5e-6 l=90e-6 model=rsil body=vss spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
-C {devices/lab_pin.sym} 1050 -1030 0 0 {name=lb1t lab=div1}
+C {devices/lab_pin.sym} 1050 -1030 0 0 {name=lb1t lab=tap}
 C {devices/lab_pin.sym} 1050 -970 0 0 {name=lb1b lab=div2}
 C {sg13g2_pr/rsil.sym} 1200 -1000 0 0 {name=Rbot_c w=0.5e-6 l=90e-6 model=rsil body=vss spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 1200 -1030 0 0 {name=lb2t lab=div2}
-C {devices/lab_pin.sym} 1200 -970 0 0 {name=lb2b lab=tap}
+C {devices/lab_pin.sym} 1200 -970 0 0 {name=lb2b lab=div3}
 C {sg13g2_pr/rsil.sym} 1350 -1000 0 0 {name=Rbot_d w=0.5e-6 l=90e-6 model=rsil body=vss spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
-C {devices/lab_pin.sym} 1350 -1030 0 0 {name=lb3t lab=tap}
+C {devices/lab_pin.sym} 1350 -1030 0 0 {name=lb3t lab=div3}
 C {devices/lab_pin.sym} 1350 -970 0 0 {name=lb3b lab=div4}
 C {sg13g2_pr/rsil.sym} 1500 -1000 0 0 {name=Rbot_e w=0.5e-6 l=90e-6 model=rsil body=vss spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 1500 -1030 0 0 {name=lb4t lab=div4}
@@ -148,10 +148,10 @@ C {sg13g2_pr/cap_cmim.sym} 600 -1200 0 0 {name=Cout model=cap_cmim w=24e-6 l=24e
 C {devices/lab_pin.sym} 600 -1230 0 0 {name=l83 lab=coll}
 C {devices/lab_pin.sym} 600 -1170 0 0 {name=l84 lab=rfout}
 T {0.86 p in series with the 50 ohm load, the series arm of the output L match} 620 -1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 -1200 0 0 {name=Cb2 model=cap_cmim w=80e-6 l=80e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {sg13g2_pr/cap_cmim.sym} 900 -1200 0 0 {name=Cb2 model=cap_cmim w=130.66e-6 l=130.66e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 900 -1230 0 0 {name=l85 lab=vb2}
-C {devices/lab_pin.sym} 900 -1170 0 0 {name=l86 lab=vss}
-T {9.6 p, 7 ohm at 2.44 GHz} 920 -1160 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 900 -1170 0 0 {name=l86 lab=vss_rf}
+T {25.6 p on vss_rf, Le's return, so that the cascode's base and Q1's emitter share one ground and no lead sits in the common-base loop. The size takes S_on's charge sharing with Cb2d to under 0.1 V at the mode change} 920 -1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 -1200 0 0 {name=Cref model=cap_cmim w=58e-6 l=58e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1200 -1230 0 0 {name=l87 lab=ibias}
 C {devices/lab_pin.sym} 1200 -1170 0 0 {name=l88 lab=vss}
@@ -171,3 +171,4 @@ C {devices/iopin.sym} 900 -1900 0 0 {name=p7 lab=vss}
 C {devices/iopin.sym} 1050 -1900 0 0 {name=p8 lab=mid}
 C {devices/iopin.sym} 1200 -1900 0 0 {name=p9 lab=vb2}
 C {devices/iopin.sym} 1350 -1900 0 0 {name=p10 lab=tap}
+C {devices/iopin.sym} 1500 -1900 0 0 {name=p11 lab=vss_rf}

@@ -18,6 +18,7 @@ B 5 -2.5 117.5 2.5 122.5 {name=vss dir=inout}
 B 5 97.5 37.5 102.5 42.5 {name=mid dir=inout}
 B 5 97.5 77.5 102.5 82.5 {name=vb2 dir=inout}
 B 5 -102.5 37.5 -97.5 42.5 {name=tap dir=inout}
+B 5 -42.5 117.5 -37.5 122.5 {name=vss_rf dir=inout}
 T {in} -95 -85 0 0 0.2 0.2 {}
 T {emit} -95 75 0 0 0.2 0.2 {}
 T {coll} 95 -85 0 1 0.2 0.2 {}
@@ -28,5 +29,6 @@ T {vss} 5 100 0 0 0.2 0.2 {}
 T {mid} 95 35 0 1 0.2 0.2 {}
 T {vb2} 95 75 0 1 0.2 0.2 {}
 T {tap} -95 35 0 0 0.2 0.2 {}
+T {vss_rf} -35 100 0 0 0.2 0.2 {}
 T {@name} -95 -140 0 0 0.25 0.25 {}
 T {@symname} -95 125 0 0 0.25 0.25 {}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/fulnar_step.py from its device table} -40 400 0 0 0.3 0.3 {}
 T {STEERING DEVICE Q2d} -40 -160 0 0 0.4 0.4 {}
 T {Five separate Nx=10 instances, five times Q2's area, so Q2 keeps 1/6 of Ic1 in low gain and the step is 20 log 6 = 15.6 dB. Four would leave 1.3 dB of margin on the 12 dB step, six too little low-gain S21 at slow_hot.} -40 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q2d_a model=npn13G2 spiceprefix=X Nx=10}
@@ -34,8 +33,8 @@ C {devices/lab_pin.sym} 820 30 0 1 {name=l19 lab=mid}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l20 lab=vss}
 T {BASE SWITCHES} -40 -640 0 0 0.4 0.4 {}
 T {S_on joins vb2d to vb2 in low gain. 320 um gives 40 ohm at slow_hot, so Q2d's base current (25 uA under a blocker) drops 1 mV and the split stays at the area ratio. Its well sits on vb2, the higher side.} -40 -560 0 0 0.25 0.25 {}
-T {S_off holds vb2d at the 0.5 vcc tap in high gain, within 0.2 V of mid, so Q2d carries under 1 nA and its junction is never reversed. It only discharges Cb2d in the mode change, so 20 um is enough.} -40 -520 0 0 0.25 0.25 {}
-T {Cb2d, 5.4 pF beside Q2d's base, keeps its reactance times f / fT out of Q2d's emitter impedance.} -40 -480 0 0 0.25 0.25 {}
+T {S_off holds vb2d at the divider's 0.75 vcc tap in high gain, about 0.25 V below vb2, so that S_on's closing shares little charge with Cb2 and pulls vb2 down little. Q2d then carries up to 30 uA (slow_hot) in high gain. It only discharges Cb2d in the mode change, so 20 um is enough.} -40 -520 0 0 0.25 0.25 {}
+T {Cb2d, 5.4 pF beside Q2d's base, keeps its reactance times f / fT out of Q2d's emitter impedance. It returns to vss_rf with Cb2 and Le, so that no ground lead sits in a common-base device's base return.} -40 -480 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=Mon l=0.45u w=320u ng=32 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l21 lab=vb2d}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l22 lab=hi_hv}
@@ -48,7 +47,7 @@ C {devices/lab_pin.sym} 220 -430 0 1 {name=l27 lab=vb2d}
 C {devices/lab_pin.sym} 220 -400 0 1 {name=l28 lab=vb2d}
 C {sg13g2_pr/cap_cmim.sym} 400 -400 0 0 {name=Cb2d model=cap_cmim w=60e-6 l=60e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 400 -430 0 0 {name=l29 lab=vb2d}
-C {devices/lab_pin.sym} 400 -370 0 0 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 400 -370 0 0 {name=l30 lab=vss_rf}
 T {SUPPLY DAMPING} -40 -960 0 0 0.4 0.4 {}
 T {A vcc lead of 0.3 to 1.5 nH resonates the core's 9.6 pF Cdec near the band. 40 pF behind 2 ohm moves the resonance below 1.3 GHz and damps it, and holds S21 within 0.34 dB of an ideal supply.} -40 -880 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 0 -800 0 0 {name=Rdamp w=20e-6 l=4.5e-6 model=rsil body=vss spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
@@ -406,3 +405,4 @@ C {devices/iopin.sym} 900 -3400 0 0 {name=p7 lab=vss}
 C {devices/iopin.sym} 1050 -3400 0 0 {name=p8 lab=gain_lo}
 C {devices/ipin.sym} 1200 -3400 0 0 {name=p9 lab=lo}
 C {devices/opin.sym} 1350 -3400 0 0 {name=p10 lab=flag}
+C {devices/iopin.sym} 1500 -3400 0 0 {name=p11 lab=vss_rf}

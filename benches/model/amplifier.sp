@@ -17,7 +17,7 @@ vlv vdd_lv 0 {vdd_lv}
 rrequest gain_lo 0 1k
 rlo lo 0 1k
 cflag flag 0 10f
-xdut rfin rfout vcc ibias 0 vcc_steer vdd_lv gain_lo lo flag fulnar_ac
+xdut rfin rfout vcc ibias 0 0 vcc_steer vdd_lv gain_lo lo flag fulnar_ac
 
 * SOURCE AND LOAD
 * Both noiseless, as in the noise bench, so inoise holds the amplifier alone

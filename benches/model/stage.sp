@@ -30,7 +30,7 @@ ibase 0 base dc 0 ac 1
 cshort base short 1e-18
 vshort short 0 0
 
-xstage in emit coll rfout vcc ibias 0 mid vb2 tap base feed fulnar_stage
+xstage in emit coll rfout vcc ibias 0 mid vb2 tap 0 base feed fulnar_stage
 
 .control
 set num_threads=1

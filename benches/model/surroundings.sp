@@ -24,7 +24,7 @@ vmid mid 0 dc @VMID@ ac 1
 ivb2 0 vb2 dc 0 ac 0
 icoll 0 coll dc 0 ac 0
 
-xstage in emit coll rfout vcc ibias 0 mid vb2 tap base base fulnar_stage
+xstage in emit coll rfout vcc ibias 0 mid vb2 tap 0 base base fulnar_stage
 
 .control
 set num_threads=1

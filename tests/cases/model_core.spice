@@ -1,6 +1,6 @@
 * Stand-in for fulnar_core in the model bench's decks: one hybrid-pi Q1, Rb of 2580 ohm, ibias
 * returned through 388 ohm, 100 fF of wiring from the base to ground
-.subckt fulnar_core in emit coll rfout vcc ibias vss mid vb2 tap
+.subckt fulnar_core in emit coll rfout vcc ibias vss mid vb2 tap vss_rf
 XQ1a mid base emit vss npn13g2 nx=10
 XQ2 coll vb2 mid vss npn13g2 nx=10
 XRb ibias base vss rppd w=0.5e-6 l=4.8e-6 b=0

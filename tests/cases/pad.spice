@@ -1,4 +1,4 @@
-.subckt fulnar_ac rfin rfout vcc ibias gnd vcc_steer vdd_lv gain_lo lo flag
+.subckt fulnar_ac rfin rfout vcc ibias gnd gnd_rf vcc_steer vdd_lv gain_lo lo flag
 rin rfin mid {50/3}
 rout mid rfout {50/3}
 rshunt mid gnd {200/3}

@@ -1,4 +1,4 @@
-.subckt fulnar_ac rfin rfout vcc ibias gnd vcc_steer vdd_lv gain_lo lo flag
+.subckt fulnar_ac rfin rfout vcc ibias gnd gnd_rf vcc_steer vdd_lv gain_lo lo flag
 * Series 10 ohm, 10 nH and 0.4788 pF from rfin to rfout, resonant at 2.30 GHz
 rseries rfin a 10
 lseries a b 10n

@@ -1,4 +1,4 @@
-.subckt fulnar rfin rfout vcc ibias gnd vcc_steer vdd_lv gain_lo clk rst_n hold_sel1 hold_sel0 overload
+.subckt fulnar rfin rfout vcc ibias gnd gnd_rf vcc_steer vdd_lv gain_lo clk rst_n hold_sel1 hold_sel0 overload
 * Q2's load as a resistor, so the cascode's current sets coll
 rc vcc coll 100
 xle emit gnd standin_coil

@@ -1,4 +1,4 @@
-.subckt fulnar_ac rfin rfout vcc ibias gnd vcc_steer vdd_lv gain_lo lo flag
+.subckt fulnar_ac rfin rfout vcc ibias gnd gnd_rf vcc_steer vdd_lv gain_lo lo flag
 rin rfin gnd 100
 rout rfout gnd 25
 * Unequal forward and reverse transconductances, so that S21 and S12 differ
