@@ -197,15 +197,20 @@ lassign [meander rsil Rdiv 178 20 0.5 90 8 2.0] y1 y2
 rect metal2 178 [expr {$y2 - 0.3}] 179.5 113
 rect metal2 178 12.7 179.3 [expr {$y1 + 0.3}]
 stack 178 12.7 179.3 14.1 2 3
+# The divider's foot crosses Cb2 on Metal3 to the vss strip, since Cb2's bottom plates are vss_rf
 rect metal2 192 110.0 199.5 111.2
-stack 197.5 109.6 199.5 111.2 2 5
+stack 197.5 110.0 199.5 111.2 2 3
+rect metal3 197.5 110.0 296 111.2
+stack 290.5 110.0 295.5 111.2 3 5
 
-# Cb2: top plates vb2 along its bottom edge, bottom plates vss along its top edge and down the right side to the ptap row
+# Cb2: top plates vb2 along its bottom edge, bottom plates vss_rf along its top edge. The strip down the right side
+# to the ptap row is vss and stands 3 um clear of the bar, because vss_rf holds no substrate tie.
 lassign [device cap_cmim Cb2 200 24 w 26.67 l 26.67 nx 3 ny 3] x1 y1 x2 y2
+set cb2_top $y2
 top_bar $x1 $y1 $x2 $y2 26.67 3 s 20.5
 stack 201 12.7 205 14.1 3 6
 rect metal6 200 12.7 205 21
-bottom_bar 197 $y1 296 $y2 n [expr {$y2 + 2}]
+bottom_bar 197 $y1 287 $y2 n [expr {$y2 + 2}]
 rect metal5 290 10.1 296 [expr {$y2 + 2}]
 stack 290 10.1 296 10.9 1 5
 
@@ -295,8 +300,9 @@ pin vss metal1 -14 -90 -10 -88
 pin base metal4 0 -8 10 -4
 pin mid metal4 0 4 10 8
 pin vb2 metal3 165 12.7 170 14.1
-# tap is the divider's joint at 0.5 vcc, between its fourth and fifth units
-pin tap metal2 184 110.4 186.5 110.7
+# tap is the divider's joint at 0.75 vcc, between its second and third units
+pin tap metal2 180 110.4 182.5 110.7
+pin vss_rf metal5 240 [expr {$cb2_top + 1}] 250 [expr {$cb2_top + 2}]
 pin refe metal2 100 -12.5 110 -11.5
 
 save fulnar_core

@@ -148,10 +148,10 @@ C {sg13g2_pr/cap_cmim.sym} 600 -1200 0 0 {name=Cout model=cap_cmim w=24e-6 l=24e
 C {devices/lab_pin.sym} 600 -1230 0 0 {name=l83 lab=coll}
 C {devices/lab_pin.sym} 600 -1170 0 0 {name=l84 lab=rfout}
 T {0.86 p in series with the 50 ohm load, the series arm of the output L match} 620 -1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 -1200 0 0 {name=Cb2 model=cap_cmim w=130.66e-6 l=130.66e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {sg13g2_pr/cap_cmim.sym} 900 -1200 0 0 {name=Cb2 model=cap_cmim w=80e-6 l=80e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 900 -1230 0 0 {name=l85 lab=vb2}
 C {devices/lab_pin.sym} 900 -1170 0 0 {name=l86 lab=vss_rf}
-T {25.6 p on vss_rf, Le's return, so that the cascode's base and Q1's emitter share one ground and no lead sits in the common-base loop. The size takes S_on's charge sharing with Cb2d to under 0.1 V at the mode change} 920 -1160 0 0 0.2 0.2 {}
+T {9.6 p, 7 ohm at 2.44 GHz, on vss_rf, Le's return, so that the cascode's base and Q1's emitter share one ground and no lead sits in the common-base loop} 920 -1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 -1200 0 0 {name=Cref model=cap_cmim w=58e-6 l=58e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1200 -1230 0 0 {name=l87 lab=ibias}
 C {devices/lab_pin.sym} 1200 -1170 0 0 {name=l88 lab=vss}
