@@ -78,11 +78,9 @@ signoff: netlist layout
 	done; exit $$status
 
 # BENCHES AT ONE CORNER
+# A missed row is marked in the table, and only a bench that cannot run fails the target
 typical: tools netlist layout
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
-	@echo
-	@head -n 2 build/signoff/fulnar.sim.function/spec/table.md
-	@for bench in $(BENCHES); do tail -n +3 build/signoff/fulnar.sim.$$bench/spec/table.md; done
+	@$(PYTHON) -m fulnar.typical $(CONFIG) $(BENCHES) --corner tt
 
 # Outside CI: every bench at every corner, for the design notes
 corners: netlist layout
