@@ -12,7 +12,7 @@ TOGGLES = (200e-9, 500e-9)
 END = 800e-9
 WINDOW = 50e-9
 STEP = 10e-9
-# The final gain is the mean of the windows over the last 100 ns before the next toggle
+# The final gain is the mean of the windows that start from 150 ns to 50 ns before the next toggle
 FINAL_SPAN = 100e-9
 FINAL_SPREAD_DB = 0.5
 WITHIN_DB = 1.0
@@ -38,7 +38,7 @@ def settling(waves, toggle, until):
     final = float(np.mean(gains[final_span]))
     spread = float(np.ptp(gains[final_span]))
     if spread > FINAL_SPREAD_DB:
-        raise MeasureError(f"gain still moves by {spread:.2f} dB in the last {FINAL_SPAN * 1e9:.0f} ns "
+        raise MeasureError(f"gain still moves by {spread:.2f} dB in the last {(FINAL_SPAN + WINDOW) * 1e9:.0f} ns "
                            f"before {until * 1e9:.0f} ns")
     outside = np.flatnonzero(np.abs(gains - final) > WITHIN_DB)
     first_good = outside[-1] + 1 if outside.size else 0

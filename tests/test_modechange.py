@@ -9,12 +9,15 @@ from fulnar.modechange import MeasureError, measure
 WANTED = 2.44e9
 
 
-def waves(high_db=18.0, low_db=3.0, low_delay=20e-9, high_delay=20e-9, drift_db=0.0, peaks=None):
+def waves(high_db=18.0, low_db=3.0, low_delay=20e-9, high_delay=20e-9, drift_db=0.0, peaks=None, bumps=()):
     """A wanted tone whose gain steps from high_db to low_db at 200 ns plus low_delay and back at
-    500 ns plus high_delay. drift_db ramps the gain over the last 150 ns."""
+    500 ns plus high_delay. drift_db ramps the gain over the last 150 ns, and each (start, stop, db)
+    of bumps adds db over that time."""
     t = np.arange(0, 800e-9 + 1e-12, 10e-12)
     gain = np.where((t >= 200e-9 + low_delay) & (t < 500e-9 + high_delay), low_db, high_db)
     gain = gain + drift_db * np.clip((t - 650e-9) / 150e-9, 0, 1)
+    for start, stop, db in bumps:
+        gain = gain + np.where((t >= start) & (t < stop), db, 0.0)
     source = 0.02 * np.sin(2 * np.pi * WANTED * t)
     data = {"time": t, "source": source,
             "rfout": 0.5 * 10 ** (gain / 20) * 0.02 * np.sin(2 * np.pi * WANTED * t + 0.4)}
@@ -48,6 +51,21 @@ def test_no_change_settles_within_one_window():
     assert figures["settle_us"] == pytest.approx(0.05, abs=1e-6)
 
 
+def test_gain_within_1_db_counts_as_settled():
+    # Low gain comes 0.8 dB high from 220 to 300 ns, then final: the first window that starts
+    # after the step, 220 to 270 ns, is within 1 dB
+    figures = measure(waves(bumps=((220e-9, 300e-9, 0.8),)))
+    assert figures["settle_low_us"] == pytest.approx(0.07, abs=1e-6)
+    assert figures["gain_low_db"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_bump_before_the_final_windows_is_left_out():
+    # The final windows of low gain start from 350 ns to 450 ns, so a 3 dB bump from 340 to 350 ns
+    # touches none of them
+    figures = measure(waves(bumps=((340e-9, 350e-9, 3.0),)))
+    assert figures["gain_low_db"] == pytest.approx(3.0, abs=0.01)
+
+
 @pytest.mark.parametrize("device", ["q1", "q2", "q2d", "qref"])
 def test_highest_vce_of_each_device(device):
     peaks = {"q1": 1.0, "q2": 1.2, "q2d": 1.1, "qref": 0.8}
@@ -57,9 +75,19 @@ def test_highest_vce_of_each_device(device):
 
 # FAILURES
 
-def test_gain_still_moving_at_the_end_fails():
-    with pytest.raises(MeasureError, match="still moves"):
-        measure(waves(drift_db=2.0))
+@pytest.mark.parametrize("drift_db", [2.0, 1.1])
+def test_gain_still_moving_at_the_end_fails(drift_db):
+    # A drift of 1.1 dB over the last 150 ns moves the final windows by about 0.73 dB
+    with pytest.raises(MeasureError, match="still moves by .* dB in the last 150 ns before 800 ns"):
+        measure(waves(drift_db=drift_db))
+
+
+@pytest.mark.parametrize("bump", [(480e-9, 500e-9, 1.5), (350e-9, 360e-9, 3.0)], ids=["last", "first"])
+def test_bump_in_a_final_window_fails(bump):
+    # A bump in the last 20 ns before the toggle at 500 ns, or in the first 10 ns of the final span,
+    # moves one final window by about 0.65 dB
+    with pytest.raises(MeasureError, match="still moves by .* dB in the last 150 ns before 500 ns"):
+        measure(waves(bumps=(bump,)))
 
 
 def test_short_run_fails():
