@@ -3,6 +3,7 @@ import pytest
 
 from tests import decks
 
+from fulnar import blocker
 from fulnar.blocker import MeasureError, measure
 
 WANTED = 2.44e9
@@ -46,6 +47,31 @@ def test_wanted_gain_change_of_either_sign(alone, blocked):
     assert figures["wanted_gain_change_db"] == pytest.approx(blocked - alone, abs=0.01)
 
 
+def test_change_is_read_in_the_second_blocked_window():
+    figures = measure(waves(3.5, 4.5, settle_db=0.1))
+    assert figures["wanted_gain_change_db"] == pytest.approx(1.1, abs=0.01)
+
+
+def gains(monkeypatch, alone, first, second):
+    """tone_gain_db replaced by the given gains of the alone, first and second blocked windows."""
+    found = {(100e-9, 150e-9): alone, (300e-9, 350e-9): first, (350e-9, 400e-9): second}
+    monkeypatch.setattr(blocker, "tone_gain_db", lambda waves, frequency, window: found[tuple(window)])
+
+
+def test_windows_that_differ_by_the_settling_limit_pass(monkeypatch):
+    gains(monkeypatch, 0.0, 0.0, 0.2)
+    assert measure(waves())["wanted_gain_change_db"] == 0.2
+
+
+def test_run_ending_before_the_watch_fails(monkeypatch):
+    # The tone windows are stood in for, so that the watch's own refusal is reached
+    gains(monkeypatch, 0.0, 0.0, 0.0)
+    data = waves()
+    short = {name: values[data["time"] < 70e-9] for name, values in data.items()}
+    with pytest.raises(MeasureError, match="ends before"):
+        measure(short)
+
+
 @pytest.mark.parametrize("device", ["q1", "q2", "q2d", "qref"])
 def test_highest_vce_of_each_device(device):
     peaks = {"q1": 1.1, "q2": 1.2, "q2d": 1.0, "qref": 0.8}
@@ -63,9 +89,10 @@ def test_vce_before_the_watch_is_left_out():
 
 # FAILURES
 
-def test_moving_gain_fails():
+@pytest.mark.parametrize("settle_db", [0.5, -0.5, 0.25, -0.25])
+def test_moving_gain_fails(settle_db):
     with pytest.raises(MeasureError, match="still moves"):
-        measure(waves(settle_db=0.5))
+        measure(waves(settle_db=settle_db))
 
 
 def test_missing_device_fails(tmp_path):
