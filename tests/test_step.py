@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from tests import decks
+from tests.posts import assert_fails
 from tests.test_sparam import figures, write_wrdata
 
 from fulnar import step
@@ -42,8 +43,7 @@ def test_missing_mode_fails(tmp_path, missing):
     write_modes(tmp_path, 8.0, 2.0)
     (tmp_path / missing).unlink()
     result = post(tmp_path)
-    assert result.returncode != 0
-    assert missing in result.stderr
+    assert_fails(result, f"{missing} is missing")
     assert result.stdout == ""
 
 
@@ -52,7 +52,7 @@ def test_garbled_mode_fails(tmp_path):
     path = tmp_path / "low.txt"
     path.write_text(path.read_text().replace("e+00", "x+00", 1))
     result = post(tmp_path)
-    assert result.returncode != 0
+    assert_fails(result, "not numeric")
     assert result.stdout == ""
 
 
@@ -61,6 +61,7 @@ def test_sweep_off_the_centre_fails(tmp_path):
     write_wrdata(tmp_path / "low.txt", [2.45e9], {"s_1_1": 0.1, "s_2_1": 2.0, "s_1_2": 0.001, "s_2_2": 0.1})
     with pytest.raises(MeasureError):
         step.measure(tmp_path)
+    assert_fails(post(tmp_path), "2.45e+09 to 2.45e+09 Hz, not 2.44e+09 to 2.44e+09 Hz")
 
 
 # DECK ON A STAND-IN
@@ -77,10 +78,11 @@ def test_deck_on_stepped_standin(tmp_path):
     assert values["step_db"] == pytest.approx(12.04, abs=0.01)
 
 
-def test_post_without_run_folder_fails(tmp_path):
-    # Good files in the current folder must not be read when SIGNOFF_DIR is unset
+@pytest.mark.parametrize("signoff_dir", [None, ""])
+def test_post_without_run_folder_fails(tmp_path, signoff_dir):
+    # Good files in the current folder must not be read when SIGNOFF_DIR is unset or empty
     write_modes(tmp_path, 8.0, 2.0)
-    result = decks.post("step", None, cwd=tmp_path)
+    result = decks.post("step", signoff_dir, cwd=tmp_path)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
     assert result.stdout == ""
