@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -8,6 +9,7 @@ from fulnar import loopbench
 from fulnar.deck import BenchError
 
 from decks import ROOT
+from tests.test_loopgain import poles, write_runs
 
 CORE_TEXT = """* core
 .subckt fulnar_core in emit coll rfout vcc ibias vss
@@ -74,9 +76,16 @@ def test_break_refuses_a_netlist_it_cannot_read(change, message):
         loopbench.break_loop(CORE_TEXT.replace(*change, 1))
 
 
-def test_break_refuses_a_diode_tied_on_ibias():
+@pytest.mark.parametrize("tied", ["ibias ibias refe", "ibias refb ibias"], ids=["base", "emitter"])
+def test_break_refuses_a_device_tied_on_ibias(tied):
     with pytest.raises(BenchError, match="base or emitter"):
-        loopbench.break_loop(CORE_TEXT.replace("ibias refb refe", "ibias ibias refe"))
+        loopbench.break_loop(CORE_TEXT.replace("ibias refb refe", tied))
+
+
+def test_break_needs_the_vss_port():
+    text = CORE_TEXT.replace("fulnar_core in emit coll rfout vcc ibias vss", "fulnar_core in emit coll rfout vcc ibias gnd")
+    with pytest.raises(BenchError, match="no port vss"):
+        loopbench.break_loop(text)
 
 
 def test_break_needs_a_reference_device():
@@ -87,17 +96,17 @@ def test_break_needs_a_reference_device():
 
 # AMPLIFIER INSTANCE
 
-ALL_PINS = "rfin rfout vcc ibias vss vcc_steer vdd_lv gain_lo lo flag"
+ALL_PINS = "rfin rfout vcc ibias vss vss_rf vcc_steer vdd_lv gain_lo lo flag"
 
 
 def test_instance_of_the_amplifier_as_built():
     assert loopbench.top_instance((ROOT / "spice" / "fulnar.spice").read_text()) == \
-        "xdut rfin rfout vcc ibias 0 vcc vdd_lv 0 0 flag fulnar_ac"
+        "xdut rfin rfout vcc ibias 0 0 vcc vdd_lv 0 0 flag fulnar_ac"
 
 
 def test_instance_ties_pins_by_name():
-    text = ".subckt fulnar_ac vss ibias vcc rfout rfin lo gain_lo vdd_lv vcc_steer flag\n.ends fulnar_ac\n"
-    assert loopbench.top_instance(text) == "xdut 0 ibias vcc rfout rfin 0 0 vdd_lv vcc flag fulnar_ac"
+    text = ".subckt fulnar_ac vss ibias vcc rfout rfin lo gain_lo vdd_lv vcc_steer flag vss_rf\n.ends fulnar_ac\n"
+    assert loopbench.top_instance(text) == "xdut 0 ibias vcc rfout rfin 0 0 vdd_lv vcc flag 0 fulnar_ac"
 
 
 def test_instance_refuses_a_pin_it_does_not_know():
@@ -106,6 +115,31 @@ def test_instance_refuses_a_pin_it_does_not_know():
         loopbench.top_instance(text)
     with pytest.raises(BenchError, match="no pin ibias"):
         loopbench.top_instance(f".subckt fulnar_ac {ALL_PINS.replace(' ibias', '')}\n.ends fulnar_ac\n")
+
+
+# BENCH ON STAND-IN RUNS
+
+def test_figures_of_stand_in_runs(tmp_path, monkeypatch):
+    # ngspice is stood in for by injections whose loop gain is sqrt 202 / ((1 + j f / 1 MHz)(1 + j f / 10 MHz)),
+    # 50.71 degrees of margin at 10 MHz, written at 50 points a decade from 1 kHz to 10 GHz
+    decks = []
+
+    def run_deck(name, deck, result, run_dir, allowed=()):
+        decks.append(deck)
+        write_runs(run_dir, poles(math.sqrt(202), 1e6, 10e6))
+        return {"reference": [98.5e-6], "supply": [4.25e-3], "complete": [1.0]}
+
+    monkeypatch.setattr(loopbench, "run_deck", run_deck)
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text(CORE_TEXT)
+    found = loopbench.measure({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                               "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")})
+    assert found["loop_phase_margin_deg"] == pytest.approx(50.71, abs=0.05)
+    assert found["loop_unity_mhz"] == pytest.approx(10.0, rel=2e-3)
+    assert found["loop_reference_devices"] == 3
+    assert found["loop_reference_ua"] == pytest.approx(98.5, rel=1e-9)
+    assert found["loop_supply_ma"] == pytest.approx(4.25, rel=1e-9)
+    assert decks[0].count("ac dec 50 1000 1e+10") == 2
 
 
 # COMMAND

@@ -88,6 +88,14 @@ def test_two_poles_by_hand(load):
     assert figures["loop_crossings"] == 1
 
 
+def test_margin_below_zero_by_hand():
+    # T = K / (1 + j f / 10 MHz)^3 with K = 1 / cos(70 deg)^3 has |T| = 1 where each pole turns 70 degrees,
+    # at 10 MHz tan(70 deg), so the phase is -210 degrees and the margin -30 degrees
+    result = loopgain.margins(FREQUENCY, poles(1 / math.cos(math.radians(70)) ** 3, 10e6, 10e6, 10e6)(FREQUENCY))
+    assert result.worst.margin_deg == approx(-30.0, abs=0.2)
+    assert result.worst.frequency == approx(10e6 * math.tan(math.radians(70)), rel=2e-3)
+
+
 def test_twice_the_gain_moves_the_margin():
     single = loopgain.margins(FREQUENCY, poles(math.sqrt(202), 1e6, 10e6)(FREQUENCY)).worst
     double = loopgain.margins(FREQUENCY, poles(2 * math.sqrt(202), 1e6, 10e6)(FREQUENCY)).worst
@@ -152,6 +160,20 @@ def test_voltage_sign_swapped_is_refused():
 def test_positive_feedback_is_refused():
     with pytest.raises(LoopError, match="not positive"):
         loopgain.margins(FREQUENCY, -poles(10.0, 1e6, 10e6)(FREQUENCY))
+
+
+def test_loop_gain_in_quadrature_at_the_lowest_frequency_is_refused():
+    gain = poles(10.0, 1e6, 10e6)(FREQUENCY)
+    gain[0] = 10j
+    with pytest.raises(LoopError, match="not positive"):
+        loopgain.margins(FREQUENCY, gain)
+
+
+def test_loop_gain_of_unity_at_the_lowest_frequency_never_crosses():
+    gain = poles(0.9, 1e6)(FREQUENCY)
+    gain[0] = 1.0
+    with pytest.raises(LoopError, match="never"):
+        loopgain.margins(FREQUENCY, gain)
 
 
 def test_loop_gain_below_unity_never_crosses():
@@ -223,6 +245,16 @@ def test_runs_read_back(tmp_path):
     assert frequency == approx(FREQUENCY, rel=1e-9)
     assert gain == approx(loop(FREQUENCY), rel=1e-6)
     assert loopgain.margins(frequency, gain).worst.margin_deg == approx(50.71, abs=0.05)
+
+
+def test_complex_frequency_column_fails(tmp_path):
+    voltage, current = write_runs(tmp_path, poles(10.0, 1e6, 10e6))
+    lines = voltage.read_text().splitlines()
+    lines[0] = lines[0].replace(" frequency ", " frequency frequency ", 1)
+    lines[1:] = [" " + " ".join([line.split()[0], "0.0000000000e+00", *line.split()[1:]]) for line in lines[1:]]
+    voltage.write_text("\n".join(lines) + "\n")
+    with pytest.raises(DataError, match="complex"):
+        loopgain.read_runs(voltage, current, 1e3, 1e10, 351)
 
 
 def test_missing_run_fails(tmp_path):
