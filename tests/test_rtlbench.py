@@ -10,6 +10,7 @@ from fulnar.rtlbench import CASES, RtlBenchError, parse
 ROOT = Path(__file__).resolve().parent.parent
 FAULT = ROOT / "tests" / "faults" / "ctrl_set_on_clock.patch"
 THREE_LATE = ROOT / "tests" / "cases" / "ctrl_hold_three_late.patch"
+NO_TIMESCALE = ROOT / "tests" / "cases" / "ctrl_no_timescale.patch"
 
 
 def output(failures=None, unknowns=0, checks=1234, cycles=40001, cases=None, end=True, extra=()):
@@ -94,6 +95,33 @@ def test_short_random_phase_fails():
         parse(output(cycles=39999))
 
 
+def test_random_phase_of_exactly_40000_cycles_passes():
+    assert parse(output(cycles=40000))[0]["rtl_random_cycles"] == 40000
+
+
+def test_case_count_against_cases_reported_fails():
+    text = output().replace("rtl_cases = 17", "rtl_cases = 18")
+    with pytest.raises(RtlBenchError, match="rtl_cases = 18 with 17 cases"):
+        parse(text)
+
+
+def test_failures_without_a_fail_line_fail():
+    text = "".join(line + "\n" for line in output({"random": 2}).splitlines() if not line.startswith("FAIL "))
+    with pytest.raises(RtlBenchError, match="no FAIL line"):
+        parse(text)
+
+
+def test_more_fail_lines_than_failures_fail():
+    text = output({"random": 1}, extra=["FAIL 2000 random overload high, 40 clocks after the flag"])
+    with pytest.raises(RtlBenchError, match="2 FAIL lines with rtl_failures = 1"):
+        parse(text)
+
+
+def test_bench_that_checked_nothing_fails():
+    with pytest.raises(RtlBenchError, match="checked nothing"):
+        parse(output(checks=0))
+
+
 # THE BENCH ITSELF
 
 def copy_project(tmp_path):
@@ -129,6 +157,15 @@ def test_release_three_clocks_late_fails(tmp_path):
     figures, cases = parse(rtlbench.run(work, root=copy))
     for name in ("hold_32", "hold_128", "hold_512"):
         assert cases[name] > 0
+
+
+def test_compiler_warning_fails(tmp_path):
+    copy = copy_project(tmp_path)
+    subprocess.run(["patch", "-p1", "-s", "-i", str(NO_TIMESCALE)], cwd=copy, check=True)
+    work = tmp_path / "work"
+    work.mkdir()
+    with pytest.raises(RtlBenchError, match="iverilog exit 0: warning: .*time unit"):
+        rtlbench.run(work, root=copy)
 
 
 def test_missing_source_fails(tmp_path):
