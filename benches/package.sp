@@ -1,4 +1,4 @@
-* fulnar in its package: supply, steering and ground leads, both modes
+* fulnar in its package: supply, steering and both ground leads, both modes
 .include $ROOT/spice/fulnar.spice
 
 * BOARD AND LEADS
@@ -9,6 +9,7 @@ lvcc board vcc 1f
 vsteer steer_board 0 {vdd}
 lsteer steer_board vcc_steer 1f
 lgnd chip 0 1f
+lrf chip_rf 0 1f
 iref board ibias 100u
 
 * GAIN STEP AND LOGIC PINS
@@ -19,7 +20,7 @@ vrequest request 0 0
 rrequest request gain_lo 1k
 rlo request lo 1k
 cflag flag 0 10f
-xdut rfin rfout vcc ibias chip vcc_steer vdd_lv gain_lo lo flag fulnar_ac
+xdut rfin rfout vcc ibias chip chip_rf vcc_steer vdd_lv gain_lo lo flag fulnar_ac
 
 * PORTS
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
@@ -28,31 +29,42 @@ vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 .control
 set num_threads=1
 shell rm -f package.txt
-echo "request vcc_lead gnd_lead steer_lead s21_db k_min delta_max" > package.txt
+echo "request vcc_lead vss_lead vss_rf_lead steer_lead s21_db s11_db k_min delta_max" > package.txt
 let logic = @vlv[dc]
 
 * High gain with the request at 0, then low gain with it at the logic supply. The first case of
-* each ground lead has no supply or steering lead; with no ground lead either, it is the ideal supply.
+* each ground pair has no supply or steering lead; with neither ground lead either, it is the ideal supply.
+* vss_rf is ideal as the design assumes, then 0.1 nH more.
 foreach request 0 $&logic
   alter vrequest dc = $request
-  foreach ground 1e-15 0.3e-9
-    alter lgnd = $ground
-    foreach supply 1e-15 0.3e-9 0.44e-9 0.5e-9 0.7e-9 1e-9 1.5e-9
-      set steer = 1e-9
-      if $supply < 1e-12
-        set steer = 1e-15
+  foreach rf 1e-15 0.1e-9
+    alter lrf = $rf
+    foreach ground 1e-15 0.3e-9
+      alter lgnd = $ground
+      foreach supply 1e-15 0.3e-9 0.44e-9 0.5e-9 0.7e-9 1e-9 1.5e-9
+        set steer = 1e-9
+        if $supply < 1e-12
+          set steer = 1e-15
+        end
+        alter lvcc = $supply
+        alter lsteer = $steer
+
+        * BAND
+        * Point 8 of the 17 is 2.44 GHz
+        sp lin 17 2.40G 2.48G
+        let s21 = db(s_2_1[8])
+        let s11 = vecmax(db(s_1_1))
+        set s21_db = $&s21
+        set s11_db = $&s11
+
+        * STABILITY
+        sp dec 50 0.1G 30G
+        let delta = s_1_1*s_2_2 - s_1_2*s_2_1
+        let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2)/(2*mag(s_1_2*s_2_1))
+        let kmin = vecmin(k)
+        let dmax = vecmax(mag(delta))
+        echo "$request $supply $ground $rf $steer $s21_db $s11_db $&kmin $&dmax" >> package.txt
       end
-      alter lvcc = $supply
-      alter lsteer = $steer
-      sp lin 1 2.44G 2.44G
-      let s21 = db(s_2_1)
-      set s21_db = $&s21
-      sp dec 50 0.1G 10G
-      let delta = s_1_1*s_2_2 - s_1_2*s_2_1
-      let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2)/(2*mag(s_1_2*s_2_1))
-      let kmin = vecmin(k)
-      let dmax = vecmax(mag(delta))
-      echo "$request $supply $ground $steer $s21_db $&kmin $&dmax" >> package.txt
     end
   end
 end
