@@ -10,17 +10,25 @@ from fulnar.spectrum import SpectrumError, tone_amplitude
 from fulnar.wrdata import DataError, read
 
 # TIMES OF THE FUNCTION BENCH
-# vcc is up at 100 ns, the reference ramps from 300 to 310 ns, the tone starts at 700 ns
+# vcc is up at 100 ns, the reference ramps from 300 to 310 ns, the tone starts at 1410 ns
 OFF_READS = (250e-9, 300e-9)
-# The idle state is read 10 ns before the tone, since a read at 700 ns interpolates into its first step
-IDLE_READS = (640e-9, 690e-9)
-GAIN_WINDOW = (750e-9, 800e-9)
+# The idle state is read 10 ns before the tone, since a read at 1410 ns interpolates into its first step.
+# Ic1 must have settled by the first read, which leaves the bias more than 1 us after the reference.
+IDLE_READS = (1350e-9, 1400e-9)
+GAIN_WINDOW = (1460e-9, 1510e-9)
 TONE = 2.44e9
 # Reset is released at 200 ns; the overload output is watched from 300 ns to the end
 WATCH_START = 300e-9
 
 # Two reads of a settled state agree within this share, of the highest Vce for the Vce reads
 SETTLED = 0.005
+
+# Ic1 has settled within this share of its final value
+BIAS_BAND = 0.01
+# Its final value comes from three reads this far apart, the last at the idle read. A change between
+# reads below TAIL_NOISE of Ic1 is numerical noise, and the last read is then the final value.
+TAIL_SPACING = 100e-9
+TAIL_NOISE = 1e-4
 
 COLUMNS = ["time", "v(source)", "v(rfout)", "v(vcc)", "supply", "reference", "mid", "emit", "coll",
            "ibias", "refe", "emitter_current", "vcc_steer", "steer", "vdd_lv", "logic", "overload"]
@@ -61,12 +69,76 @@ def settled_vce(first, second, what):
     return highest
 
 
+def reference_step(data, end):
+    """Time at which the reference last rises through half its value at end."""
+    t = data["time"]
+    reference = data["reference"]
+    half = 0.5 * at(data, "reference", end)
+    if half <= 0:
+        raise MeasureError(f"reference current is {2 * half:.4g} A at {end:.4g} s")
+    below = reference[t <= end] < half
+    rises = np.flatnonzero(below[:-1] & ~below[1:])
+    if rises.size == 0:
+        raise MeasureError(f"the reference never rises through {half:.4g} A before {end:.4g} s")
+    k = rises[-1]
+    return float(t[k] + (half - reference[k]) * (t[k + 1] - t[k]) / (reference[k + 1] - reference[k]))
+
+
+def final_current(data, end):
+    """Ic1's final value, extrapolated from three reads up to end when it still moves.
+
+    Aitken's extrapolation is exact for an exponential tail. Read at end alone, a tail of 0.6 percent
+    at the idle read (a time constant of 217 ns) would put the 1 us settling at 0.89 us.
+    """
+    reads = [at(data, "emitter_current", end - k * TAIL_SPACING) for k in (2, 1, 0)]
+    if reads[2] <= 0:
+        raise MeasureError(f"Q1 emitter current is {reads[2]:.4g} A at {end:.4g} s, not positive")
+    first, second = reads[1] - reads[0], reads[2] - reads[1]
+    if abs(second) <= TAIL_NOISE * reads[2]:
+        return reads[2]
+    ratio = second / first if first else math.inf
+    if not 0 < ratio < 1:
+        raise MeasureError("Ic1 does not settle toward the idle read: "
+                           + ", ".join(f"{value:.6g}" for value in reads) + f" A {TAIL_SPACING:.3g} s apart")
+    return reads[2] + second * ratio / (1 - ratio)
+
+
+def bias_settle(data, step, settled_by, end):
+    """Time from step to Ic1's last exit from the band around its final value.
+
+    Q1's emitter current stands for Ic1. It exceeds Ic1 by Ic1 / beta, which a relative band ignores.
+    """
+    final = final_current(data, end)
+    t = data["time"]
+    window = (t >= step) & (t <= end)
+    times = t[window]
+    error = data["emitter_current"][window] - final
+    band = BIAS_BAND * final
+    outside = np.flatnonzero(np.abs(error) > band)
+    if outside.size == 0:
+        return 0.0
+    k = outside[-1]
+    if k + 1 >= times.size:
+        raise MeasureError(f"Ic1 is outside {BIAS_BAND:.0%} of its final value {final:.6g} A at {end:.4g} s")
+    # Where the line between the last sample outside and the next one meets the band
+    edge = math.copysign(band, error[k])
+    leaves = times[k] + (error[k] - edge) * (times[k + 1] - times[k]) / (error[k] - error[k + 1])
+    if leaves >= settled_by:
+        raise MeasureError(f"Ic1 is not within {BIAS_BAND:.0%} of its final value until {leaves:.4g} s, "
+                           f"after the idle read at {settled_by:.4g} s")
+    return float(leaves - step)
+
+
 def measure(data):
     figures = {}
 
     # IBIAS OFF
     off = [vce_at(data, time) for time in OFF_READS]
     figures["vce_off_max_v"] = settled_vce(off[0], off[1], "ibias off")
+
+    # BIAS SETTLING AFTER THE REFERENCE
+    step = reference_step(data, IDLE_READS[1])
+    figures["bias_settle_us"] = bias_settle(data, step, IDLE_READS[0], IDLE_READS[1]) * 1e6
 
     # IDLE
     idle = [at(data, "supply", time) for time in IDLE_READS]

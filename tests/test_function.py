@@ -14,17 +14,19 @@ DEVICES = ("q1", "q2", "qref")
 
 # TIMES OF THE DECK AND ITS READS
 # Typed here rather than taken from fulnar.function, so that a slip there moves the figures
-TONE_START = 700e-9
+TONE_START = 1410e-9
 OFF_END = 310e-9
 OFF_READS = (250e-9, 300e-9)
-IDLE_READS = (640e-9, 690e-9)
-GAIN_WINDOW = (750e-9, 800e-9)
+IDLE_READS = (1350e-9, 1400e-9)
+GAIN_WINDOW = (1460e-9, 1510e-9)
+# The reference ramps over the 10 ns before OFF_END, so its step is at 305 ns
+REFERENCE_STEP = 305e-9
 
 
 def bench_data(source=0.02, output=0.04, early_output=None, on=(0.9, 1.0, 0.8), off=(1.1, 0.9, 0.05),
                off_moves=(0.0, 0.0, 0.0), drift=0.0, vce_drift=0.0, supply=4e-3, vcc=2.0, emitter=4e-3,
                reference=100e-6, q2d=(0.7, 0.6), steer=0.0, steer_drift=0.0, logic=0.0, vdd_lv=1.2,
-               overload=()):
+               overload=(), settle=None, step_delay=0.0):
     """Waveforms of the function bench with known figures.
 
     Vce of Q1, Q2 and Qref is on[k] after the reference comes up and off[k] before it, where it
@@ -32,7 +34,9 @@ def bench_data(source=0.02, output=0.04, early_output=None, on=(0.9, 1.0, 0.8), 
     every Vce change by the share drift and vce_drift from the first idle read to the second.
     early_output is the output amplitude from the tone's start to the gain window. Q2d's Vce is
     q2d[0] on and q2d[1] off, vcc_steer and vdd_lv draw steer and logic, and the overload output
-    is high over each (start, stop) of overload.
+    is high over each (start, stop) of overload. The reference ramps up over the 10 ns before
+    OFF_END plus step_delay. The emitter current follows it at once, or settle(time after the step)
+    gives it as a share of its final value.
     """
     start, stop = GAIN_WINDOW
     coarse = np.arange(0, TONE_START, 1e-9)
@@ -41,6 +45,11 @@ def bench_data(source=0.02, output=0.04, early_output=None, on=(0.9, 1.0, 0.8), 
     tone = 2 * np.pi * function.TONE * t
     tone_on = t >= TONE_START
     is_off = t < OFF_END
+    ramp = np.clip((t - (OFF_END - 10e-9 + step_delay)) / 10e-9, 0.0, 1.0)
+    if settle is None:
+        emitter_share = ramp
+    else:
+        emitter_share = np.where(t >= REFERENCE_STEP + step_delay, settle(t - REFERENCE_STEP - step_delay), 0.0)
     first, second = IDLE_READS
     idle_slope = (t - first) / (second - first)
     off_slope = (t - OFF_READS[1]) / (OFF_READS[1] - OFF_READS[0])
@@ -60,13 +69,13 @@ def bench_data(source=0.02, output=0.04, early_output=None, on=(0.9, 1.0, 0.8), 
         "v(rfout)": np.where(tone_on, output_amplitude * np.sin(tone + 1.0), 0.0),
         "v(vcc)": np.full_like(t, vcc),
         "supply": supply * (1 + drift * idle_slope),
-        "reference": np.where(is_off, 0.0, reference),
+        "reference": reference * ramp,
         "emit": emit,
         "mid": emit + vce["q1"],
         "coll": emit + vce["q1"] + vce["q2"],
         "ibias": refe + vce["qref"],
         "refe": refe,
-        "emitter_current": np.full_like(t, emitter),
+        "emitter_current": emitter * emitter_share,
         "vcc_steer": mid + np.where(is_off, q2d[1], q2d[0]),
         "steer": steer * (1 + steer_drift * idle_slope),
         "vdd_lv": np.full_like(t, vdd_lv),
@@ -195,6 +204,84 @@ def test_highest_vce_with_ibias_off_of_q2_and_qref(off, highest):
     figures = measure(bench_data(on=(0.9, 1.0, 0.8), off=off))
     assert figures["vce_off_max_v"] == pytest.approx(highest, abs=1e-9)
     assert figures["vce_dc_max_v"] == pytest.approx(highest, abs=1e-9)
+
+
+# BIAS SETTLING AFTER THE REFERENCE
+
+def exponential(tau, start=0.0):
+    """Share of the final value that rises from start with the time constant tau."""
+    return lambda t: 1 - (1 - start) * np.exp(-t / tau)
+
+
+@pytest.mark.parametrize("tau", [50e-9, 100e-9])
+@pytest.mark.parametrize("start", [0.0, 2.0])
+def test_bias_settle_of_an_exponential(tau, start):
+    # From below and from twice the final value, an exponential is within 1 percent at tau ln 100
+    # times the share of its start's distance, 100 ns ln 100 = 0.4605 us from below
+    figures = measure(bench_data(settle=exponential(tau, start)))
+    expected = tau * math.log(100 * abs(1 - start))
+    assert figures["bias_settle_us"] == pytest.approx(expected * 1e6, abs=0.002)
+
+
+def test_bias_settle_of_a_slow_tail_near_the_limit():
+    # A 217 ns time constant settles in 1.0 us and leaves 0.64 percent at the idle read, which
+    # read alone as the final value would give 0.89 us
+    tau = 1e-6 / math.log(100)
+    figures = measure(bench_data(settle=exponential(tau)))
+    assert figures["bias_settle_us"] == pytest.approx(1.0, abs=0.003)
+
+
+@pytest.mark.parametrize("delay", [0.0, 200e-9])
+def test_bias_settle_counts_from_the_reference_step(delay):
+    # The reference and Ic1 both move later by delay, so the figure stays tau ln 100
+    figures = measure(bench_data(settle=exponential(50e-9), step_delay=delay))
+    assert figures["bias_settle_us"] == pytest.approx(50e-9 * math.log(100) * 1e6, abs=0.002)
+
+
+def test_bias_settle_is_the_last_exit_from_the_band():
+    # Settled at 0.23 us, then 2 percent high from 600 to 700 ns, so in the band from 700.5 ns on
+    def settle(t):
+        bump = np.interp(t + 305e-9, [599e-9, 600e-9, 700e-9, 701e-9], [0.0, 0.02, 0.02, 0.0])
+        return 1 - np.exp(-t / 50e-9) + bump
+    figures = measure(bench_data(settle=settle))
+    assert figures["bias_settle_us"] == pytest.approx(0.3955, abs=0.002)
+
+
+@pytest.mark.parametrize("settle", [exponential(232e-9), exponential(300e-9), exponential(2e-6), lambda t: t / 1e-6])
+def test_bias_that_does_not_settle_by_the_idle_read_fails(settle):
+    # In the band 1.07 us after the step, between the idle reads, then 1.38 us at 300 ns, a slower
+    # exponential, and a ramp that never settles
+    with pytest.raises(MeasureError, match="Ic1"):
+        measure(bench_data(settle=settle))
+
+
+def test_bias_ringing_at_the_idle_read_fails():
+    with pytest.raises(MeasureError, match="does not settle"):
+        measure(bench_data(settle=lambda t: 1 + 0.005 * np.cos(2 * np.pi * t / 200e-9)))
+
+
+def test_reference_that_never_steps_fails():
+    data = bench_data()
+    data["reference"] = np.full_like(data["time"], 100e-6)
+    with pytest.raises(MeasureError, match="never rises"):
+        measure(data)
+
+
+def test_missing_emitter_current_fails(tmp_path):
+    data = bench_data()
+    names = [name for name in COLUMNS if name != "emitter_current"]
+    with open(tmp_path / "function.dat", "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        for row in np.column_stack([data[name] for name in names]):
+            stream.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    result = decks.post("function", tmp_path)
+    assert result.returncode != 0
+    assert "emitter_current" in result.stderr
+    assert result.stdout == ""
+
+
+def test_idle_is_read_after_a_bias_settling_of_1_us():
+    assert function.IDLE_READS[0] > REFERENCE_STEP + 1e-6
 
 
 # READ TIMES
@@ -356,6 +443,8 @@ def standin_figures():
         "idle_current_ma": current * 1e3,
         "power_mw": standin.VDD * current * 1e3,
         "ic1_over_iref": standin.IE1 / standin.IREF,
+        # Ic1 follows the reference's 10 ns ramp, within 1 percent 4.9 ns after its middle
+        "bias_settle_us": 0.0049,
         "gain_db": 20 * math.log10(2 * output / SOURCE),
     }
 
@@ -363,7 +452,8 @@ def standin_figures():
 def misses(figures):
     """Figures of the stand-in run that are off their hand value, with both values."""
     expected = standin_figures()
-    tolerance = {"gain_db": 0.005, "idle_current_ma": 1e-4 * 4.2, "power_mw": 1e-4 * 8.4, "ic1_over_iref": 1e-3}
+    tolerance = {"gain_db": 0.005, "idle_current_ma": 1e-4 * 4.2, "power_mw": 1e-4 * 8.4, "ic1_over_iref": 1e-3,
+                 "bias_settle_us": 2e-4}
     return {name: (figures.get(name), value) for name, value in expected.items()
             if figures.get(name) is None or abs(figures[name] - value) > tolerance.get(name, 1e-4)}
 
