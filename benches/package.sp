@@ -32,9 +32,9 @@ shell rm -f package.txt
 echo "request vcc_lead vss_lead vss_rf_lead steer_lead s21_db s11_db k_min delta_max" > package.txt
 let logic = @vlv[dc]
 
-* High gain with the request at 0, then low gain with it at the logic supply. The first case of
-* each ground pair has no supply or steering lead; with neither ground lead either, it is the ideal supply.
-* vss_rf is ideal as the design assumes, then 0.1 nH more.
+* High gain with the request at 0, then low gain with it at the logic supply. vss_rf is ideal, as the
+* design assumes, then 0.1 nH more. The first case of each pair of ground leads has no supply or
+* steering lead, and with neither ground lead it is the ideal supply.
 foreach request 0 $&logic
   alter vrequest dc = $request
   foreach rf 1e-15 0.1e-9
