@@ -2,11 +2,11 @@ PYTHON ?= python3
 JOBS ?= 4
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/fulnar.toml
-BENCHES := function sparam noise twotone model step package blocker overload modechange loop rtl
+BENCHES := function sparam noise twotone model step package blocker overload modechange detector loop rtl
 CELLS := fulnar_core fulnar_step coil
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout picture rules test pytest signoff typical corners crossings mismatch sizing clean
+.PHONY: all netlist layout picture rules test pytest signoff typical corners crossings mismatch detector-mismatch sizing clean
 .PHONY: rtl
 .PHONY: sweep psrr model-curve compression intermod
 
@@ -104,6 +104,11 @@ crossings: netlist layout
 mismatch: netlist layout
 	@mkdir -p build/mismatch
 	signoff sim $(CONFIG) function --corner tt --samples 200 -j $(JOBS) --out build/mismatch/function | tee build/mismatch/function.txt
+
+# Outside CI: 200 fixed-seed mismatch samples of the detector bench at fast_cold
+detector-mismatch: netlist
+	@mkdir -p build/mismatch
+	signoff sim $(CONFIG) detector --corner fast_cold --samples 200 -j $(JOBS) --out build/mismatch/detector | tee build/mismatch/detector.txt
 
 # LINEARITY RECORDS
 # Outside CI: each input power is a run of its own, two at a time, and each corner a record in doc/data
