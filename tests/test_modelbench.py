@@ -79,7 +79,7 @@ def test_coil_values_from_the_top_level():
     values = modelbench.coil_values(top, CORE_TEXT)
     assert values == approx({"lg": 5.3e-9, "le": 0.37e-9, "lc": 6.0e-9, "q": 10.0, "fq": 2.44e9})
     with pytest.raises(BenchError):
-        modelbench.coil_values(top.replace("xle emit vss coil l=0.37n", "xle emit vss coil"), CORE_TEXT)
+        modelbench.coil_values(top.replace("xle emit vss_rf coil l=0.37n", "xle emit vss_rf coil"), CORE_TEXT)
     with pytest.raises(BenchError):
         modelbench.coil_values(top, CORE_TEXT.replace(" q=10", ""))
 
