@@ -10,7 +10,8 @@ review of the first landing, with the schematic's corner runs in hand, found
 cases 13 to 18, and the first extraction case 19. Cases 20 to 22 are faults found
 in the noise model's assumptions while it was built. A review of the gain-step
 plan, by hand calculation against the design as built, found cases 23 to 27,
-and the gain step's benches cases 28 to 30.
+and the gain step's benches cases 28 to 30. A review of the gain step's first
+cut, its waveforms and its benches found cases 31 to 38.
 
 No limit was eased for any fix.
 
@@ -285,3 +286,71 @@ Findings
        next review of the architecture.
      - package bench, rows ground_stability, ground_delta, ground_s21 and
        ground_step (pending)
+   * - 31
+     - One ground pin carries the input loop and the output loop. 0.3 nH on it
+       takes K to 0.18 at tt and -0.24 at fast_cold, and Cb2 and Cb2d, the
+       common-base devices' bases, return through the same lead.
+     - high
+     - A second ground pin, vss_rf, for Le and the bottom plates of Cb2 and
+       Cb2d, drawn in the core with no substrate tie. The package bench with
+       vss on its own 0.3 nH still reads K 0.61 and abs(Delta) 1.07 at tt
+       near 29 GHz (extracted core), so the rows stay pending.
+     - package bench, rows ground_stability, ground_delta, ground_s21,
+       ground_step (first two pending)
+   * - 32
+     - Low gain oscillates above the 10 GHz window with a ground lead (K -79
+       at 12.9 GHz at tt).
+     - high
+     - vss_rf as in case 31, and the package rows sweep 0.1 to 30 GHz. With
+       0.1 nH on vss_rf, low gain's K is still -10.6 at tt (extracted core),
+       so the vss_rf rows stay pending.
+     - package bench, rows vss_rf_stability, vss_rf_delta, vss_rf_s21,
+       vss_rf_s11 (three pending)
+   * - 33
+     - A -10 dBm blocker raises Q1's mean current 2.9 times and the wanted
+       gain up to 1.93 dB in low gain.
+     - high
+     - Rb of 8.5 to 10 kohm from a blocker sweep, Rref to match and a
+       compensated mirror. Not drawn yet.
+     - blocker bench, row blocker_gain (pending); function bench, row
+       bias_settle
+   * - 34
+     - S_on's closing shares Cb2d's charge with Cb2 and pulls vb2 down in high
+       gain, so Q2 reaches 1.66 to 1.69 V at fast_cold.
+     - high
+     - vb2d's off level moved to the divider's 0.75 vcc tap. Cb2 at 25 pF and
+       a set path near 5 ns are not in yet.
+     - overload and mode-change benches, rows overload_vce and mode_vce
+       (mode_vce pending)
+   * - 35
+     - The detector's rectifier returns to vss while mid's RF reference is
+       vss_rf, so the leads' voltages enter its input.
+     - medium
+     - The rectifier, the replica and the bias diodes return to vss_rf.
+     - detector bench, rows detector_clear and detector_set_margin
+   * - 36
+     - The detector sets where its rectifier is flat, about one Vt, so an
+       offset of 15 percent moves the set level by 4 dB.
+     - high
+     - Not fixed. Groups of 32 a side at about 1.3 Vt retriggered on the
+       switch back to high gain at fast_cold (design notes, Design failures),
+       so the first cut's groups of eight stand. The detector bench now
+       measures the set and clear levels at every corner and in 20 samples
+       at fast_cold.
+     - detector bench, rows detector_clear_mismatch and
+       detector_set_margin_mismatch
+   * - 37
+     - make typical stopped at the first bench with a missed row and printed
+       no table.
+     - medium
+     - fulnar/typical.py runs every bench, prints the whole table with misses
+       marked, and fails only where a bench cannot run.
+     - tests/test_typical.py
+   * - 38
+     - A mutation run on the gain step's post scripts caught 15 of 48 slips.
+     - medium
+     - Known-answer tests for each survivor, each checked here against a
+       copy with the slip planted.
+     - tests/test_overload.py, test_blocker.py, test_modechange.py,
+       test_probes.py, test_step.py, test_loopgain.py, test_loopbench.py,
+       test_rtlbench.py, test_package.py

@@ -151,13 +151,13 @@ C {devices/lab_pin.sym} 3380 -1600 0 0 {name=l100 lab=hi_hv_b}
 C {devices/lab_pin.sym} 3420 -1570 0 1 {name=l101 lab=vss}
 C {devices/lab_pin.sym} 3420 -1600 0 1 {name=l102 lab=vss}
 T {OVERLOAD DETECTOR} -40 -2360 0 0 0.4 0.4 {}
-T {mid's swing is the same in both modes, since its impedance is 1/(gm2 + gm2d) in each. An 800 fF MIM couples it to a rectifying group whose current rises with the swing as I0(v/Vt), against an identical replica group without signal. The trip follows Vt as Q2's overload does, lowest at fast_cold.} -40 -2280 0 0 0.25 0.25 {}
-T {5 uA from vcc through rhigh into eight diodes sets both groups' bases a Vbe up, 20 uA a group. 32 instances a side, since the kit draws a 10 percent area for each instance: 2.5 percent sigma between the groups. The rectifier, replica and diodes return to vss_rf, mid's RF reference.} -40 -2240 0 0 0.25 0.25 {}
-T {2 k base resistors keep the high-pass near 2 ns with the larger MIM, so mid's DC recovery after a blocker cannot hold the flag.} -40 -2200 0 0 0.25 0.25 {}
-T {The replica's base takes mid's slow movement through 20 k and an equal 800 fF MIM, so that mid's rise at power-up and its fall under a blocker push both sides alike and only the carrier trips the flag.} -40 -2160 0 0 0.25 0.25 {}
-T {PMOS diodes hold the rectifier's Vce near 1.1 V, inside 1.6 V at 2.1 V. Their 48 um2 gates and 24 fF filter the carrier. Mirrors of 18 um2 PMOS and 4 um by 1 um NMOS units for about 1 percent offset.} -40 -2120 0 0 0.25 0.25 {}
-T {The flag sets when the rectified current passes 11/8 of the replica's and clears below 10/8, the hysteresis leg being on only while the flag is clear.} -40 -2080 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 0 -2000 0 0 {name=Rbias w=0.5e-6 l=96e-6 model=rhigh body=vss spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+T {mid's swing is the same in both modes, since its impedance is 1/(gm2 + gm2d) in each. A 120 fF MIM couples it to a rectifying group whose current rises with the swing as I0(v/Vt), against an identical replica group without signal. The trip follows Vt as Q2's overload does, lowest at fast_cold.} -40 -2280 0 0 0.25 0.25 {}
+T {The rectifier, the replica and the bias diodes return to vss_rf, mid's RF reference through Cb2, so that the two ground leads' voltages stay out of the detector's input. 10 uA from vcc through rhigh into eight diodes sets both groups' bases a Vbe up. Eight instances a side, since the kit draws a 10 percent area for each instance: with two a side one of twenty mismatch samples passed the set ratio with no signal and held low gain.} -40 -2240 0 0 0.25 0.25 {}
+T {10 k base resistors keep the high-pass at 0.5 ns, so mid's DC recovery after a blocker cannot hold the flag.} -40 -2200 0 0 0.25 0.25 {}
+T {The replica's base takes mid's slow movement through 100 k and an equal 120 fF MIM, so that mid's rise at power-up and its fall under a blocker push both sides alike and only the carrier trips the flag.} -40 -2160 0 0 0.25 0.25 {}
+T {PMOS diodes hold the rectifier's Vce near 1.1 V, inside 1.6 V at 2.1 V. 96 fF on each filters the carrier.} -40 -2120 0 0 0.25 0.25 {}
+T {The flag sets when the rectified current passes 15/12 of the replica's and clears below 14/12, the hysteresis leg being on only while the flag is clear.} -40 -2080 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 0 -2000 0 0 {name=Rbias w=0.5e-6 l=42e-6 model=rhigh body=vss spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 0 -2030 0 0 {name=l103 lab=vcc}
 C {devices/lab_pin.sym} 0 -1970 0 0 {name=l104 lab=bias}
 C {sg13g2_pr/npn13G2.sym} 200 -2000 0 0 {name=Qd_bias_a model=npn13G2 spiceprefix=X Nx=1}
@@ -200,19 +200,19 @@ C {devices/lab_pin.sym} 1620 -2030 0 1 {name=l133 lab=bias}
 C {devices/lab_pin.sym} 1580 -2000 0 0 {name=l134 lab=bias}
 C {devices/lab_pin.sym} 1620 -1970 0 1 {name=l135 lab=vss_rf}
 C {devices/lab_pin.sym} 1620 -2000 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1800 -2000 0 0 {name=Ccouple model=cap_cmim w=23e-6 l=23e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {sg13g2_pr/cap_cmim.sym} 1800 -2000 0 0 {name=Ccouple model=cap_cmim w=9e-6 l=9e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1800 -2030 0 0 {name=l137 lab=mid}
 C {devices/lab_pin.sym} 1800 -1970 0 0 {name=l138 lab=sense}
-C {sg13g2_pr/rhigh.sym} 2000 -2000 0 0 {name=Rsense w=2e-6 l=3e-6 model=rhigh body=vss spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {sg13g2_pr/rhigh.sym} 2000 -2000 0 0 {name=Rsense w=0.5e-6 l=3.7e-6 model=rhigh body=vss spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 2000 -2030 0 0 {name=l139 lab=bias}
 C {devices/lab_pin.sym} 2000 -1970 0 0 {name=l140 lab=sense}
-C {sg13g2_pr/rhigh.sym} 2200 -2000 0 0 {name=Rreplica w=2e-6 l=3e-6 model=rhigh body=vss spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {sg13g2_pr/rhigh.sym} 2200 -2000 0 0 {name=Rreplica w=0.5e-6 l=3.7e-6 model=rhigh body=vss spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 2200 -2030 0 0 {name=l141 lab=bias}
 C {devices/lab_pin.sym} 2200 -1970 0 0 {name=l142 lab=replica_base}
-C {sg13g2_pr/rhigh.sym} 2400 -2000 0 0 {name=Rslow w=1e-6 l=14.7e-6 model=rhigh body=vss spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {sg13g2_pr/rhigh.sym} 2400 -2000 0 0 {name=Rslow w=0.5e-6 l=34e-6 model=rhigh body=vss spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 2400 -2030 0 0 {name=l143 lab=mid}
 C {devices/lab_pin.sym} 2400 -1970 0 0 {name=l144 lab=mid_slow}
-C {sg13g2_pr/cap_cmim.sym} 2600 -2000 0 0 {name=Cslow model=cap_cmim w=23e-6 l=23e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {sg13g2_pr/cap_cmim.sym} 2600 -2000 0 0 {name=Cslow model=cap_cmim w=9e-6 l=9e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 2600 -2030 0 0 {name=l145 lab=mid_slow}
 C {devices/lab_pin.sym} 2600 -1970 0 0 {name=l146 lab=replica_base}
 C {sg13g2_pr/npn13G2.sym} 2800 -2000 0 0 {name=Qd_sense_a model=npn13G2 spiceprefix=X Nx=1}
@@ -295,43 +295,43 @@ C {devices/lab_pin.sym} 5820 -2030 0 1 {name=l207 lab=replica_c}
 C {devices/lab_pin.sym} 5780 -2000 0 0 {name=l208 lab=replica_base}
 C {devices/lab_pin.sym} 5820 -1970 0 1 {name=l209 lab=vss_rf}
 C {devices/lab_pin.sym} 5820 -2000 0 1 {name=l210 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6000 -2000 0 0 {name=Mpsense l=1.5e-6 w=12e-6 ng=4 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 -2000 0 0 {name=Mpsense l=0.8e-6 w=4e-6 ng=2 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {devices/lab_pin.sym} 6020 -1970 0 1 {name=l211 lab=sense_c}
 C {devices/lab_pin.sym} 5980 -2000 0 0 {name=l212 lab=sense_c}
 C {devices/lab_pin.sym} 6020 -2030 0 1 {name=l213 lab=vcc}
 C {devices/lab_pin.sym} 6020 -2000 0 1 {name=l214 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6200 -2000 0 0 {name=Mpreplica l=1.5e-6 w=12e-6 ng=4 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6200 -2000 0 0 {name=Mpreplica l=0.8e-6 w=4e-6 ng=2 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {devices/lab_pin.sym} 6220 -1970 0 1 {name=l215 lab=replica_c}
 C {devices/lab_pin.sym} 6180 -2000 0 0 {name=l216 lab=replica_c}
 C {devices/lab_pin.sym} 6220 -2030 0 1 {name=l217 lab=vcc}
 C {devices/lab_pin.sym} 6220 -2000 0 1 {name=l218 lab=vcc}
-C {sg13g2_pr/cap_cmim.sym} 6400 -2000 0 0 {name=Csense model=cap_cmim w=4e-6 l=4e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {sg13g2_pr/cap_cmim.sym} 6400 -2000 0 0 {name=Csense model=cap_cmim w=8e-6 l=8e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 6400 -2030 0 0 {name=l219 lab=sense_c}
 C {devices/lab_pin.sym} 6400 -1970 0 0 {name=l220 lab=vcc}
-C {sg13g2_pr/cap_cmim.sym} 6600 -2000 0 0 {name=Creplica model=cap_cmim w=4e-6 l=4e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {sg13g2_pr/cap_cmim.sym} 6600 -2000 0 0 {name=Creplica model=cap_cmim w=8e-6 l=8e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 6600 -2030 0 0 {name=l221 lab=replica_c}
 C {devices/lab_pin.sym} 6600 -1970 0 0 {name=l222 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6800 -2000 0 0 {name=Mpsense_copy l=1.5e-6 w=12e-6 ng=4 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6800 -2000 0 0 {name=Mpsense_copy l=0.8e-6 w=4e-6 ng=2 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {devices/lab_pin.sym} 6820 -1970 0 1 {name=l223 lab=compare}
 C {devices/lab_pin.sym} 6780 -2000 0 0 {name=l224 lab=sense_c}
 C {devices/lab_pin.sym} 6820 -2030 0 1 {name=l225 lab=vcc}
 C {devices/lab_pin.sym} 6820 -2000 0 1 {name=l226 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 7000 -2000 0 0 {name=Mpreplica_copy l=1.5e-6 w=12e-6 ng=4 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7000 -2000 0 0 {name=Mpreplica_copy l=0.8e-6 w=4e-6 ng=2 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {devices/lab_pin.sym} 7020 -1970 0 1 {name=l227 lab=replica_n}
 C {devices/lab_pin.sym} 6980 -2000 0 0 {name=l228 lab=replica_c}
 C {devices/lab_pin.sym} 7020 -2030 0 1 {name=l229 lab=vcc}
 C {devices/lab_pin.sym} 7020 -2000 0 1 {name=l230 lab=vcc}
-C {sg13g2_pr/sg13_hv_nmos.sym} 7200 -2000 0 0 {name=Mnreplica l=4e-6 w=8e-6 ng=8 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7200 -2000 0 0 {name=Mnreplica l=1e-6 w=12e-6 ng=12 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {devices/lab_pin.sym} 7220 -2030 0 1 {name=l231 lab=replica_n}
 C {devices/lab_pin.sym} 7180 -2000 0 0 {name=l232 lab=replica_n}
 C {devices/lab_pin.sym} 7220 -1970 0 1 {name=l233 lab=vss}
 C {devices/lab_pin.sym} 7220 -2000 0 1 {name=l234 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 7400 -2000 0 0 {name=Mnclear l=4e-6 w=10e-6 ng=10 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7400 -2000 0 0 {name=Mnclear l=1e-6 w=14e-6 ng=14 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {devices/lab_pin.sym} 7420 -2030 0 1 {name=l235 lab=compare}
 C {devices/lab_pin.sym} 7380 -2000 0 0 {name=l236 lab=replica_n}
 C {devices/lab_pin.sym} 7420 -1970 0 1 {name=l237 lab=vss}
 C {devices/lab_pin.sym} 7420 -2000 0 1 {name=l238 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 7600 -2000 0 0 {name=Mnset l=4e-6 w=1e-6 ng=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7600 -2000 0 0 {name=Mnset l=1e-6 w=1e-6 ng=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {devices/lab_pin.sym} 7620 -2030 0 1 {name=l239 lab=hysteresis}
 C {devices/lab_pin.sym} 7580 -2000 0 0 {name=l240 lab=replica_n}
 C {devices/lab_pin.sym} 7620 -1970 0 1 {name=l241 lab=vss}
@@ -406,243 +406,3 @@ C {devices/iopin.sym} 1050 -3400 0 0 {name=p8 lab=gain_lo}
 C {devices/ipin.sym} 1200 -3400 0 0 {name=p9 lab=lo}
 C {devices/opin.sym} 1350 -3400 0 0 {name=p10 lab=flag}
 C {devices/iopin.sym} 1500 -3400 0 0 {name=p11 lab=vss_rf}
-C {sg13g2_pr/npn13G2.sym} 2800 -2200 0 0 {name=Qd_sense_i model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 2820 -2230 0 1 {name=l1000 lab=sense_c}
-C {devices/lab_pin.sym} 2780 -2200 0 0 {name=l1001 lab=sense}
-C {devices/lab_pin.sym} 2820 -2170 0 1 {name=l1002 lab=vss_rf}
-C {devices/lab_pin.sym} 2820 -2200 0 1 {name=l1003 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 3000 -2200 0 0 {name=Qd_sense_j model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 3020 -2230 0 1 {name=l1004 lab=sense_c}
-C {devices/lab_pin.sym} 2980 -2200 0 0 {name=l1005 lab=sense}
-C {devices/lab_pin.sym} 3020 -2170 0 1 {name=l1006 lab=vss_rf}
-C {devices/lab_pin.sym} 3020 -2200 0 1 {name=l1007 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 3200 -2200 0 0 {name=Qd_sense_k model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 3220 -2230 0 1 {name=l1008 lab=sense_c}
-C {devices/lab_pin.sym} 3180 -2200 0 0 {name=l1009 lab=sense}
-C {devices/lab_pin.sym} 3220 -2170 0 1 {name=l1010 lab=vss_rf}
-C {devices/lab_pin.sym} 3220 -2200 0 1 {name=l1011 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 3400 -2200 0 0 {name=Qd_sense_l model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 3420 -2230 0 1 {name=l1012 lab=sense_c}
-C {devices/lab_pin.sym} 3380 -2200 0 0 {name=l1013 lab=sense}
-C {devices/lab_pin.sym} 3420 -2170 0 1 {name=l1014 lab=vss_rf}
-C {devices/lab_pin.sym} 3420 -2200 0 1 {name=l1015 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 3600 -2200 0 0 {name=Qd_sense_m model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 3620 -2230 0 1 {name=l1016 lab=sense_c}
-C {devices/lab_pin.sym} 3580 -2200 0 0 {name=l1017 lab=sense}
-C {devices/lab_pin.sym} 3620 -2170 0 1 {name=l1018 lab=vss_rf}
-C {devices/lab_pin.sym} 3620 -2200 0 1 {name=l1019 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 3800 -2200 0 0 {name=Qd_sense_n model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 3820 -2230 0 1 {name=l1020 lab=sense_c}
-C {devices/lab_pin.sym} 3780 -2200 0 0 {name=l1021 lab=sense}
-C {devices/lab_pin.sym} 3820 -2170 0 1 {name=l1022 lab=vss_rf}
-C {devices/lab_pin.sym} 3820 -2200 0 1 {name=l1023 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 4000 -2200 0 0 {name=Qd_sense_o model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 4020 -2230 0 1 {name=l1024 lab=sense_c}
-C {devices/lab_pin.sym} 3980 -2200 0 0 {name=l1025 lab=sense}
-C {devices/lab_pin.sym} 4020 -2170 0 1 {name=l1026 lab=vss_rf}
-C {devices/lab_pin.sym} 4020 -2200 0 1 {name=l1027 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 4200 -2200 0 0 {name=Qd_sense_p model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 4220 -2230 0 1 {name=l1028 lab=sense_c}
-C {devices/lab_pin.sym} 4180 -2200 0 0 {name=l1029 lab=sense}
-C {devices/lab_pin.sym} 4220 -2170 0 1 {name=l1030 lab=vss_rf}
-C {devices/lab_pin.sym} 4220 -2200 0 1 {name=l1031 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 4400 -2200 0 0 {name=Qd_sense_q model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 4420 -2230 0 1 {name=l1032 lab=sense_c}
-C {devices/lab_pin.sym} 4380 -2200 0 0 {name=l1033 lab=sense}
-C {devices/lab_pin.sym} 4420 -2170 0 1 {name=l1034 lab=vss_rf}
-C {devices/lab_pin.sym} 4420 -2200 0 1 {name=l1035 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 4600 -2200 0 0 {name=Qd_sense_r model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 4620 -2230 0 1 {name=l1036 lab=sense_c}
-C {devices/lab_pin.sym} 4580 -2200 0 0 {name=l1037 lab=sense}
-C {devices/lab_pin.sym} 4620 -2170 0 1 {name=l1038 lab=vss_rf}
-C {devices/lab_pin.sym} 4620 -2200 0 1 {name=l1039 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 4800 -2200 0 0 {name=Qd_sense_s model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 4820 -2230 0 1 {name=l1040 lab=sense_c}
-C {devices/lab_pin.sym} 4780 -2200 0 0 {name=l1041 lab=sense}
-C {devices/lab_pin.sym} 4820 -2170 0 1 {name=l1042 lab=vss_rf}
-C {devices/lab_pin.sym} 4820 -2200 0 1 {name=l1043 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 5000 -2200 0 0 {name=Qd_sense_t model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 5020 -2230 0 1 {name=l1044 lab=sense_c}
-C {devices/lab_pin.sym} 4980 -2200 0 0 {name=l1045 lab=sense}
-C {devices/lab_pin.sym} 5020 -2170 0 1 {name=l1046 lab=vss_rf}
-C {devices/lab_pin.sym} 5020 -2200 0 1 {name=l1047 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 5200 -2200 0 0 {name=Qd_sense_u model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 5220 -2230 0 1 {name=l1048 lab=sense_c}
-C {devices/lab_pin.sym} 5180 -2200 0 0 {name=l1049 lab=sense}
-C {devices/lab_pin.sym} 5220 -2170 0 1 {name=l1050 lab=vss_rf}
-C {devices/lab_pin.sym} 5220 -2200 0 1 {name=l1051 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 5400 -2200 0 0 {name=Qd_sense_v model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 5420 -2230 0 1 {name=l1052 lab=sense_c}
-C {devices/lab_pin.sym} 5380 -2200 0 0 {name=l1053 lab=sense}
-C {devices/lab_pin.sym} 5420 -2170 0 1 {name=l1054 lab=vss_rf}
-C {devices/lab_pin.sym} 5420 -2200 0 1 {name=l1055 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 5600 -2200 0 0 {name=Qd_sense_w model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 5620 -2230 0 1 {name=l1056 lab=sense_c}
-C {devices/lab_pin.sym} 5580 -2200 0 0 {name=l1057 lab=sense}
-C {devices/lab_pin.sym} 5620 -2170 0 1 {name=l1058 lab=vss_rf}
-C {devices/lab_pin.sym} 5620 -2200 0 1 {name=l1059 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 5800 -2200 0 0 {name=Qd_sense_x model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 5820 -2230 0 1 {name=l1060 lab=sense_c}
-C {devices/lab_pin.sym} 5780 -2200 0 0 {name=l1061 lab=sense}
-C {devices/lab_pin.sym} 5820 -2170 0 1 {name=l1062 lab=vss_rf}
-C {devices/lab_pin.sym} 5820 -2200 0 1 {name=l1063 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 6000 -2200 0 0 {name=Qd_sense_y model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 6020 -2230 0 1 {name=l1064 lab=sense_c}
-C {devices/lab_pin.sym} 5980 -2200 0 0 {name=l1065 lab=sense}
-C {devices/lab_pin.sym} 6020 -2170 0 1 {name=l1066 lab=vss_rf}
-C {devices/lab_pin.sym} 6020 -2200 0 1 {name=l1067 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 6200 -2200 0 0 {name=Qd_sense_z model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 6220 -2230 0 1 {name=l1068 lab=sense_c}
-C {devices/lab_pin.sym} 6180 -2200 0 0 {name=l1069 lab=sense}
-C {devices/lab_pin.sym} 6220 -2170 0 1 {name=l1070 lab=vss_rf}
-C {devices/lab_pin.sym} 6220 -2200 0 1 {name=l1071 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 6400 -2200 0 0 {name=Qd_sense_za model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 6420 -2230 0 1 {name=l1072 lab=sense_c}
-C {devices/lab_pin.sym} 6380 -2200 0 0 {name=l1073 lab=sense}
-C {devices/lab_pin.sym} 6420 -2170 0 1 {name=l1074 lab=vss_rf}
-C {devices/lab_pin.sym} 6420 -2200 0 1 {name=l1075 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 6600 -2200 0 0 {name=Qd_sense_zb model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 6620 -2230 0 1 {name=l1076 lab=sense_c}
-C {devices/lab_pin.sym} 6580 -2200 0 0 {name=l1077 lab=sense}
-C {devices/lab_pin.sym} 6620 -2170 0 1 {name=l1078 lab=vss_rf}
-C {devices/lab_pin.sym} 6620 -2200 0 1 {name=l1079 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 6800 -2200 0 0 {name=Qd_sense_zc model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 6820 -2230 0 1 {name=l1080 lab=sense_c}
-C {devices/lab_pin.sym} 6780 -2200 0 0 {name=l1081 lab=sense}
-C {devices/lab_pin.sym} 6820 -2170 0 1 {name=l1082 lab=vss_rf}
-C {devices/lab_pin.sym} 6820 -2200 0 1 {name=l1083 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 7000 -2200 0 0 {name=Qd_sense_zd model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 7020 -2230 0 1 {name=l1084 lab=sense_c}
-C {devices/lab_pin.sym} 6980 -2200 0 0 {name=l1085 lab=sense}
-C {devices/lab_pin.sym} 7020 -2170 0 1 {name=l1086 lab=vss_rf}
-C {devices/lab_pin.sym} 7020 -2200 0 1 {name=l1087 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 7200 -2200 0 0 {name=Qd_sense_ze model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 7220 -2230 0 1 {name=l1088 lab=sense_c}
-C {devices/lab_pin.sym} 7180 -2200 0 0 {name=l1089 lab=sense}
-C {devices/lab_pin.sym} 7220 -2170 0 1 {name=l1090 lab=vss_rf}
-C {devices/lab_pin.sym} 7220 -2200 0 1 {name=l1091 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 7400 -2200 0 0 {name=Qd_sense_zf model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 7420 -2230 0 1 {name=l1092 lab=sense_c}
-C {devices/lab_pin.sym} 7380 -2200 0 0 {name=l1093 lab=sense}
-C {devices/lab_pin.sym} 7420 -2170 0 1 {name=l1094 lab=vss_rf}
-C {devices/lab_pin.sym} 7420 -2200 0 1 {name=l1095 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2800 -2300 0 0 {name=Qd_replica_i model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 2820 -2330 0 1 {name=l1096 lab=replica_c}
-C {devices/lab_pin.sym} 2780 -2300 0 0 {name=l1097 lab=replica_base}
-C {devices/lab_pin.sym} 2820 -2270 0 1 {name=l1098 lab=vss_rf}
-C {devices/lab_pin.sym} 2820 -2300 0 1 {name=l1099 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 3000 -2300 0 0 {name=Qd_replica_j model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 3020 -2330 0 1 {name=l1100 lab=replica_c}
-C {devices/lab_pin.sym} 2980 -2300 0 0 {name=l1101 lab=replica_base}
-C {devices/lab_pin.sym} 3020 -2270 0 1 {name=l1102 lab=vss_rf}
-C {devices/lab_pin.sym} 3020 -2300 0 1 {name=l1103 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 3200 -2300 0 0 {name=Qd_replica_k model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 3220 -2330 0 1 {name=l1104 lab=replica_c}
-C {devices/lab_pin.sym} 3180 -2300 0 0 {name=l1105 lab=replica_base}
-C {devices/lab_pin.sym} 3220 -2270 0 1 {name=l1106 lab=vss_rf}
-C {devices/lab_pin.sym} 3220 -2300 0 1 {name=l1107 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 3400 -2300 0 0 {name=Qd_replica_l model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 3420 -2330 0 1 {name=l1108 lab=replica_c}
-C {devices/lab_pin.sym} 3380 -2300 0 0 {name=l1109 lab=replica_base}
-C {devices/lab_pin.sym} 3420 -2270 0 1 {name=l1110 lab=vss_rf}
-C {devices/lab_pin.sym} 3420 -2300 0 1 {name=l1111 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 3600 -2300 0 0 {name=Qd_replica_m model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 3620 -2330 0 1 {name=l1112 lab=replica_c}
-C {devices/lab_pin.sym} 3580 -2300 0 0 {name=l1113 lab=replica_base}
-C {devices/lab_pin.sym} 3620 -2270 0 1 {name=l1114 lab=vss_rf}
-C {devices/lab_pin.sym} 3620 -2300 0 1 {name=l1115 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 3800 -2300 0 0 {name=Qd_replica_n model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 3820 -2330 0 1 {name=l1116 lab=replica_c}
-C {devices/lab_pin.sym} 3780 -2300 0 0 {name=l1117 lab=replica_base}
-C {devices/lab_pin.sym} 3820 -2270 0 1 {name=l1118 lab=vss_rf}
-C {devices/lab_pin.sym} 3820 -2300 0 1 {name=l1119 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 4000 -2300 0 0 {name=Qd_replica_o model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 4020 -2330 0 1 {name=l1120 lab=replica_c}
-C {devices/lab_pin.sym} 3980 -2300 0 0 {name=l1121 lab=replica_base}
-C {devices/lab_pin.sym} 4020 -2270 0 1 {name=l1122 lab=vss_rf}
-C {devices/lab_pin.sym} 4020 -2300 0 1 {name=l1123 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 4200 -2300 0 0 {name=Qd_replica_p model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 4220 -2330 0 1 {name=l1124 lab=replica_c}
-C {devices/lab_pin.sym} 4180 -2300 0 0 {name=l1125 lab=replica_base}
-C {devices/lab_pin.sym} 4220 -2270 0 1 {name=l1126 lab=vss_rf}
-C {devices/lab_pin.sym} 4220 -2300 0 1 {name=l1127 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 4400 -2300 0 0 {name=Qd_replica_q model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 4420 -2330 0 1 {name=l1128 lab=replica_c}
-C {devices/lab_pin.sym} 4380 -2300 0 0 {name=l1129 lab=replica_base}
-C {devices/lab_pin.sym} 4420 -2270 0 1 {name=l1130 lab=vss_rf}
-C {devices/lab_pin.sym} 4420 -2300 0 1 {name=l1131 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 4600 -2300 0 0 {name=Qd_replica_r model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 4620 -2330 0 1 {name=l1132 lab=replica_c}
-C {devices/lab_pin.sym} 4580 -2300 0 0 {name=l1133 lab=replica_base}
-C {devices/lab_pin.sym} 4620 -2270 0 1 {name=l1134 lab=vss_rf}
-C {devices/lab_pin.sym} 4620 -2300 0 1 {name=l1135 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 4800 -2300 0 0 {name=Qd_replica_s model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 4820 -2330 0 1 {name=l1136 lab=replica_c}
-C {devices/lab_pin.sym} 4780 -2300 0 0 {name=l1137 lab=replica_base}
-C {devices/lab_pin.sym} 4820 -2270 0 1 {name=l1138 lab=vss_rf}
-C {devices/lab_pin.sym} 4820 -2300 0 1 {name=l1139 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 5000 -2300 0 0 {name=Qd_replica_t model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 5020 -2330 0 1 {name=l1140 lab=replica_c}
-C {devices/lab_pin.sym} 4980 -2300 0 0 {name=l1141 lab=replica_base}
-C {devices/lab_pin.sym} 5020 -2270 0 1 {name=l1142 lab=vss_rf}
-C {devices/lab_pin.sym} 5020 -2300 0 1 {name=l1143 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 5200 -2300 0 0 {name=Qd_replica_u model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 5220 -2330 0 1 {name=l1144 lab=replica_c}
-C {devices/lab_pin.sym} 5180 -2300 0 0 {name=l1145 lab=replica_base}
-C {devices/lab_pin.sym} 5220 -2270 0 1 {name=l1146 lab=vss_rf}
-C {devices/lab_pin.sym} 5220 -2300 0 1 {name=l1147 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 5400 -2300 0 0 {name=Qd_replica_v model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 5420 -2330 0 1 {name=l1148 lab=replica_c}
-C {devices/lab_pin.sym} 5380 -2300 0 0 {name=l1149 lab=replica_base}
-C {devices/lab_pin.sym} 5420 -2270 0 1 {name=l1150 lab=vss_rf}
-C {devices/lab_pin.sym} 5420 -2300 0 1 {name=l1151 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 5600 -2300 0 0 {name=Qd_replica_w model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 5620 -2330 0 1 {name=l1152 lab=replica_c}
-C {devices/lab_pin.sym} 5580 -2300 0 0 {name=l1153 lab=replica_base}
-C {devices/lab_pin.sym} 5620 -2270 0 1 {name=l1154 lab=vss_rf}
-C {devices/lab_pin.sym} 5620 -2300 0 1 {name=l1155 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 5800 -2300 0 0 {name=Qd_replica_x model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 5820 -2330 0 1 {name=l1156 lab=replica_c}
-C {devices/lab_pin.sym} 5780 -2300 0 0 {name=l1157 lab=replica_base}
-C {devices/lab_pin.sym} 5820 -2270 0 1 {name=l1158 lab=vss_rf}
-C {devices/lab_pin.sym} 5820 -2300 0 1 {name=l1159 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 6000 -2300 0 0 {name=Qd_replica_y model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 6020 -2330 0 1 {name=l1160 lab=replica_c}
-C {devices/lab_pin.sym} 5980 -2300 0 0 {name=l1161 lab=replica_base}
-C {devices/lab_pin.sym} 6020 -2270 0 1 {name=l1162 lab=vss_rf}
-C {devices/lab_pin.sym} 6020 -2300 0 1 {name=l1163 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 6200 -2300 0 0 {name=Qd_replica_z model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 6220 -2330 0 1 {name=l1164 lab=replica_c}
-C {devices/lab_pin.sym} 6180 -2300 0 0 {name=l1165 lab=replica_base}
-C {devices/lab_pin.sym} 6220 -2270 0 1 {name=l1166 lab=vss_rf}
-C {devices/lab_pin.sym} 6220 -2300 0 1 {name=l1167 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 6400 -2300 0 0 {name=Qd_replica_za model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 6420 -2330 0 1 {name=l1168 lab=replica_c}
-C {devices/lab_pin.sym} 6380 -2300 0 0 {name=l1169 lab=replica_base}
-C {devices/lab_pin.sym} 6420 -2270 0 1 {name=l1170 lab=vss_rf}
-C {devices/lab_pin.sym} 6420 -2300 0 1 {name=l1171 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 6600 -2300 0 0 {name=Qd_replica_zb model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 6620 -2330 0 1 {name=l1172 lab=replica_c}
-C {devices/lab_pin.sym} 6580 -2300 0 0 {name=l1173 lab=replica_base}
-C {devices/lab_pin.sym} 6620 -2270 0 1 {name=l1174 lab=vss_rf}
-C {devices/lab_pin.sym} 6620 -2300 0 1 {name=l1175 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 6800 -2300 0 0 {name=Qd_replica_zc model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 6820 -2330 0 1 {name=l1176 lab=replica_c}
-C {devices/lab_pin.sym} 6780 -2300 0 0 {name=l1177 lab=replica_base}
-C {devices/lab_pin.sym} 6820 -2270 0 1 {name=l1178 lab=vss_rf}
-C {devices/lab_pin.sym} 6820 -2300 0 1 {name=l1179 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 7000 -2300 0 0 {name=Qd_replica_zd model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 7020 -2330 0 1 {name=l1180 lab=replica_c}
-C {devices/lab_pin.sym} 6980 -2300 0 0 {name=l1181 lab=replica_base}
-C {devices/lab_pin.sym} 7020 -2270 0 1 {name=l1182 lab=vss_rf}
-C {devices/lab_pin.sym} 7020 -2300 0 1 {name=l1183 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 7200 -2300 0 0 {name=Qd_replica_ze model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 7220 -2330 0 1 {name=l1184 lab=replica_c}
-C {devices/lab_pin.sym} 7180 -2300 0 0 {name=l1185 lab=replica_base}
-C {devices/lab_pin.sym} 7220 -2270 0 1 {name=l1186 lab=vss_rf}
-C {devices/lab_pin.sym} 7220 -2300 0 1 {name=l1187 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 7400 -2300 0 0 {name=Qd_replica_zf model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 7420 -2330 0 1 {name=l1188 lab=replica_c}
-C {devices/lab_pin.sym} 7380 -2300 0 0 {name=l1189 lab=replica_base}
-C {devices/lab_pin.sym} 7420 -2270 0 1 {name=l1190 lab=vss_rf}
-C {devices/lab_pin.sym} 7420 -2300 0 1 {name=l1191 lab=vss}
