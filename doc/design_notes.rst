@@ -984,13 +984,15 @@ Gain step
 
 The low-gain mode steers Q1's current away from the load. Q2d, five separate
 npn13G2 Nx=10 instances, has its emitters on mid and its collectors on a rail of
-their own, vcc_steer. In high gain its base vb2d sits at the divider's 0.5 vcc
-tap, a little above mid, so it carries under 1 nA. In low gain vb2d joins vb2,
+their own, vcc_steer. In high gain its base vb2d sits at the divider's 0.75 vcc
+tap, about 0.25 V below vb2, so that S_on's closing shares little of Cb2d's
+charge with Cb2. Q2d then carries a small off current in high gain (section Two
+grounds and the switch-over). In low gain vb2d joins vb2,
 and Q2 and Q2d share Ic1 by emitter area, Q2 taking 1/6. Q1, the bias and the
 current drawn do not change, and the impedance at mid stays 1/(gm2 + gm2d), so
 the input match holds in both modes. The block is fulnar_step
-(xschem/fulnar_step.sch, typed out by xschem/fulnar_step.py from its device
-table). Until it is drawn it carries estimated wire loads.
+(xschem/fulnar_step.sch, edited as its own source like the core's). Until it is
+drawn it carries estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -1000,10 +1002,10 @@ table). Until it is drawn it carries estimated wire loads.
      - description
    * - mid, vb2, tap
      - inout
-     - the core's cascode node, cascode base and 0.5 vcc divider tap
-   * - vcc, vcc_steer, vdd_lv, vss
+     - the core's cascode node, cascode base and 0.75 vcc divider tap
+   * - vcc, vcc_steer, vdd_lv, vss, vss_rf
      - supply
-     - vcc_steer returns the steered current; vdd_lv draws leakage only
+     - vcc_steer returns the steered current; vdd_lv draws leakage only; vss_rf takes Cb2d and the detector's emitters
    * - gain_lo
      - input
      - the pin's 220 kohm pull-down, so that an open pin reads high gain
@@ -1387,6 +1389,108 @@ Found on the way
   they are now a case of their own (outside_cases).
 - The thresholds of the input bridges, above.
 
+Two grounds and the switch-over
+-------------------------------
+
+The first cut's review found one ground lead common to the input and output
+loops, a loose bias feed under the blocker, a dip of vb2 as S_on closes and a
+detector whose ground was not mid's. This landing carries part of the fix.
+
+Built
+~~~~~
+
+- A second ground pin, vss_rf, on fulnar, fulnar_ac, fulnar_core and
+  fulnar_step. It takes Le's lower end, Cb2's and Cb2d's bottom plates and the
+  detector's rectifier, replica and bias diodes. vss keeps the substrate and
+  every other return. In the core's layout Cb2's bottom-plate bar is vss_rf with
+  no substrate tie, and the divider's foot crosses it on Metal3 to the vss
+  strip (signoff run fulnar_core: DRC, LVS and extraction pass).
+- The design assumes no lead on vss_rf, since Le is the whole degeneration.
+  The package bench adds 0.1 nH to it, and sweeps K and abs(Delta) from 0.1 to
+  30 GHz. Above 10 GHz the lumped coils make those figures indicative.
+- vb2d's off level moved from 0.5 to 0.75 vcc, the divider's joint between its
+  second and third units, so `tap` is now that joint.
+- The function bench prints Ic1's settling after the reference's ramp
+  (bias_settle_us, from the current in Le), and reads its idle figures after
+  1 us of it.
+- A detector bench ramps one 2.44 GHz tone up 30 dB and back in high gain and
+  prints the set and clear levels and the level at which Q2 reaches 1.5 V.
+
+Figures
+~~~~~~~
+
+Single bench runs, `signoff sim signoff/fulnar.toml BENCH --corner C
+--samples 0`, extracted core, fulnar_step as its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - fast_cold
+     - slow_cold
+   * - overload bench, Vce peak (V)
+     -
+     - 1.575
+     - 1.491
+   * - overload bench, release error (clocks)
+     -
+     - -0.08
+     - +1.02
+   * - detector set level (dBm)
+     - -21.63
+     - -23.82
+     -
+   * - detector clear level (dBm)
+     - -27.05
+     - -28.40
+     -
+   * - level where Q2 reaches 1.5 V (dBm)
+     - -17.61
+     - -21.79
+     -
+   * - high-gain NF (dB)
+     - 1.415
+     -
+     -
+   * - bias settling (us)
+     - 0.110
+     -
+     -
+   * - package, K with 0.3 nH on vss
+     - 0.61
+     -
+     -
+   * - package, K with 0.1 nH on vss_rf
+     - -10.6
+     -
+     -
+
+The off level alone brings the overload bench's peak at fast_cold from 1.662 V
+to 1.575 V. In 20 fixed-seed mismatch samples at fast_cold (detector bench, `signoff sim
+... detector --corner fast_cold --samples 20`, extracted core) the set level
+spreads from -26.3 to -21.9 dBm (sigma 1.3 dB) and the clear level from -32.7
+to -25.6 dBm (sigma 2.1 dB). Five samples clear below -30 dBm and one sets
+0.26 dB past Q2's 1.5 V level, so both mismatch rows stay pending. The 200
+samples of `make detector-mismatch` were not run. Every figure at every corner is in the sign-off run's table
+(build/signoff/fulnar/spec/table.md).
+
+Not built yet
+~~~~~~~~~~~~~
+
+- The stiff bias feed. Review runs on the schematic core meet blocker_gain with
+  Rb of 8.5 to 10 kohm, which needs Rref near 390 kohm and a capacitor across
+  it for the mirror loop's margin. A scratch function run at tt with Rb and
+  Rref scaled 3.85 times and an ideal 0.2 pF or 0.5 pF across Rref settled in
+  0.50 or 0.61 us, with Ic1 overshooting 26 or 6 percent. The core is not
+  redrawn with them, so Rb stays 2.6 kohm.
+- Cb2 at 25 pF, which the mode change with the blocker needs at fast_cold.
+- The 5 ns set path and the detector at 1.5 to 2 Vt with a 3 percent offset.
+- The planted fault with Cb2 on vss, which needs ground_stability met first.
+- Q2d's off current in high gain at every corner, and the Rb feed's new term
+  of F - 1, both of which wait on the redraw.
+
+
 Design failures
 ---------------
 
@@ -1559,6 +1663,38 @@ Detector cleared slowly
    to 9 to 30 ns. The first PMOS diodes (1 um by 2 um) passed only 13 uA at
    2 V and saturated the rectifier at 0.21 V, so they are 4 um by 0.8 um.
 
+Package bench lost a pin
+   After vss_rf was added the package deck's instance had one node fewer than
+   fulnar_ac's pins, and ngspice stopped with "Too few parameters for
+   subcircuit type fulnar_ac", so every package row read "not measured". The
+   deck now gives vss_rf a lead of its own.
+
+Ic1's final value read too early
+   Reading Ic1's final value at the idle read alone counted a slow tail short.
+   A 217 ns exponential that takes 1.0 us to settle read 0.89 us. The post now
+   extrapolates the final value from three reads 100 ns apart (Aitken's
+   method, exact for an exponential) where Ic1 still moves.
+
+Detector groups of 32 set late
+   Thirty-two instances a side with the first cut's filter moved the set level
+   to -21.7 dBm at fast_cold, above Q2's 1.5 V level, because the larger PMOS
+   gates and collector capacitance slowed the sense node. Shorter mirrors and
+   lower set ratios brought it back to -23.95 dBm (schematic core).
+
+Replica fed through 5 kohm
+   The replica's base picked up 17 percent of mid's RF, since the low-pass into
+   it works against the MIM in series with the base capacitance, not the MIM
+   alone. 20 kohm fixed it.
+
+Detector retriggered at release
+   With groups of 32 a side, 800 fF coupling and the replica behind 20 kohm,
+   the switch back to high gain at fast_cold kicked mid faster than the
+   replica could follow, the flag rose again 1.4 ns after the release, and low
+   gain came back for a second hold (overload bench, extracted core). The
+   first cut's detector, with its emitters moved to vss_rf, releases cleanly
+   (-0.08 clocks), so it stands until the detector is reworked with gain
+   before the rectifier.
+
 Layout traps
    - Magic's device generator lost the first instance when no box was drawn,
      and does not put an array's lower-left corner at the box, so each device
@@ -1607,10 +1743,14 @@ Not run yet
 - Mismatch of the core's own mirror row (signoff/fulnar_core.toml), which runs
   at the five corners without samples.
 - The gain step's rows with mismatch, except the function bench's twenty
-  samples at tt, which hold the detector and the level shifter. The
-  detector's offset sigma of about 5 percent is estimated by hand.
-- The gain step at the crossings, and its trip power at slow_cold and
-  fast_hot from a slow ramp.
+  samples at tt and the detector bench's twenty at fast_cold. The 200
+  detector samples of `make detector-mismatch` and the detector bench with the
+  package's leads.
+- The gain step at the crossings, the level shifter at the MOS sf crossing and
+  the power-up with gain_lo open on this version's circuit (the records in
+  Gain step, Runs outside CI, are of the first cut).
+- The detector bench at slow_cold, slow_hot and fast_hot outside the sign-off
+  run.
 - The controller's flow script on the kit's OpenROAD flow.
 - The detector's HBTs are probed in the blocker, overload and mode-change
   benches. The two-tone and function benches probe Q1, Q2, Q2d and Qref.

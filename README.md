@@ -13,16 +13,16 @@ The input device is sized by current density. Q1 runs at 33 uA a stripe, where N
                           │              │                                     │
                      Rtop (rsil)     Lc (coil) in parallel with Rsh (rppd)  Q2d, 5 x Nx=10
                           │              │                                     │
-                   vb2 ───┼── Cb2       coll ──── Cout ──── rfout     vb2d ────┤── Cb2d
+                   vb2 ───┼── Cb2 (vss_rf) coll ──── Cout ──── rfout     vb2d ────┤── Cb2d
                           │              │                              │      │
                      Rbot (rsil)     Q2 cascode, npn13G2 Nx=10     S_on from vb2, S_off from tap
                           │              │                              │      │
-                    tap (0.5 vcc)       mid ──────────────────────────────────┘
+                    tap (0.75 vcc)      mid ──────────────────────────────────┘
                           │              │  └── detector ── level down ── flag
                          vss             │
 rfin ── Lg (coil) ── in ── Cin ── base ── Q1 input, 12 x Nx=10        level shifter ── lo
                                    │ │       │                              │
-                                   │ └ Cex ─ emit ── Le (coil) ── vss       │
+                                   │ └ Cex ─ emit ── Le (coil) ── vss_rf    │
                                 Rb (rppd)                      controller (d_cosim, vdd_lv)
                                    │                           gain_lo, clk, rst_n, hold_sel ── overload
 ibias ─────┬───────────────────────┤
@@ -31,7 +31,7 @@ ibias ─────┬──────────────────�
                              Qref emitter ── Rqe (rsil) ── vss
 ```
 
-The transistors, resistors and capacitors of the amplifier form the core (xschem/fulnar_core.sch, drawn by layout/fulnar_core.tcl). The gain step, its base switches, the supply damping (40 pF behind 2 ohm), the level shifter and the overload detector form fulnar_step (xschem/fulnar_step.sch, typed out by xschem/fulnar_step.py), simulated as its schematic with estimated wire loads until it is drawn. The controller is rtl/fulnar_ctrl.sv. The three coils are lumped models with a Q of 10 at 2.44 GHz (xschem/coil.sch) and sit outside the core, in spice/fulnar.spice, which also holds fulnar_ac, the same amplifier without its controller for small-signal decks, since d_cosim does not evaluate in op, ac, sp or noise.
+The transistors, resistors and capacitors of the amplifier form the core (xschem/fulnar_core.sch, drawn by layout/fulnar_core.tcl). The gain step, its base switches, the supply damping (40 pF behind 2 ohm), the level shifter and the overload detector form fulnar_step (xschem/fulnar_step.sch), simulated as its schematic with estimated wire loads until it is drawn. The controller is rtl/fulnar_ctrl.sv. The three coils are lumped models with a Q of 10 at 2.44 GHz (xschem/coil.sch) and sit outside the core, in spice/fulnar.spice, which also holds fulnar_ac, the same amplifier without its controller for small-signal decks, since d_cosim does not evaluate in op, ac, sp or noise.
 
 ## Ports
 
@@ -40,7 +40,8 @@ The transistors, resistors and capacitors of the amplifier form the core (xschem
 | rfin | input | RF input, 50 ohm, DC blocked inside |
 | rfout | output | RF output, 50 ohm, DC blocked inside |
 | vcc | supply | 1.9 to 2.1 V |
-| vss | ground | RF and DC ground, substrate |
+| vss | ground | substrate and every return but vss_rf's, its own lead |
+| vss_rf | ground | return of Le, of the cascode bases' MIMs (Cb2, Cb2d) and of the detector, its own lead |
 | ibias | input | reference current, 100 uA into the pin, pin near one Vbe |
 | vcc_steer | supply | return of the steered current in low gain, at vcc on the board, its own lead |
 | vdd_lv | supply | 1.08 to 1.32 V logic supply, leakage only |
@@ -52,9 +53,11 @@ The transistors, resistors and capacitors of the amplifier form the core (xschem
 
 The ground pin is vss, since ngspice ties every node named gnd to node 0, and a package lead on it would carry no current in simulation.
 
+The amplifier has two ground pins, each with its own lead on the board. vss_rf joins Q1's emitter (through Le) and the cascode bases' MIMs on one node, so that no ground lead is common to the input loop and the output loop. The design assumes no lead on vss_rf beyond Le.
+
 ## Results
 
-Every figure comes from one `signoff run signoff/fulnar.toml` outside CI, on the commit that added the gain step, with the core simulated from its extracted layout (capacitance only), fulnar_step as its schematic with estimated wire loads and the coils as lumped models. Figures marked model come from fulnar/model.py. The core alone is signed off by `signoff run signoff/fulnar_core.toml` (DRC, LVS, extraction and its mirror row).
+The tables below come from one `signoff run signoff/fulnar.toml` outside CI, on the commit that added the gain step, before the second ground, the 0.75 vcc off level and the detector and package benches of this version. For this version, every row at every corner is in the sign-off run's own table (build/signoff/fulnar/spec/table.md, written by `make test` and by CI), and the rows that miss stand in signoff/pending with their figures. Every figure comes from that earlier run, with the core simulated from its extracted layout (capacitance only), fulnar_step as its schematic with estimated wire loads and the coils as lumped models. Figures marked model come from fulnar/model.py. The core alone is signed off by `signoff run signoff/fulnar_core.toml` (DRC, LVS, extraction and its mirror row).
 
 | row | limit | worst | corner | view | status |
 |---|---|---|---|---|---|
