@@ -225,11 +225,11 @@ rect metal2 98.5 10.1 100 $y2
 stack 98.6 10.1 99.9 10.9 1 2
 
 # BIAS
-# Rref (236 um) in four equal segments beside Rb, all 0.5 um wide and upright, so that the two track
+# Rref (1016 um) in sixteen equal segments beside Rb, all 0.5 um wide and upright, so that the two track
 set top -20.0
-set length [expr {236.0 / 4}]
-lassign [meander rppd Rref 5 [expr {$top - $length - 0.86}] 0.5 $length 4 2.0] y1 y2
-lassign [resistor rppd Rb 37 [expr {$top - 4.8 - 0.86}] 0.5 4.8] x1 rb_bottom x2 y2
+set length [expr {1016.0 / 16}]
+lassign [meander rppd Rref 5 [expr {$top - $length - 0.86}] 0.5 $length 16 2.0] y1 y2
+lassign [resistor rppd Rb 39 [expr {$top - 23.3 - 0.86}] 0.5 23.3] x1 rb_bottom x2 y2
 lassign [resistor rsil Rqe 0 [expr {$top - 5.2 - 0.7}] 2 5.2] x1 rqe_bottom x2 y2
 
 # ibias: Metal2 down the left side, then a Metal3 bus over the resistor tops to the left edge
@@ -238,18 +238,18 @@ stack -8 -17 -6.5 -15.5 2 3
 rect metal3 -16 -17 50 -15.5
 rect metal2 4.6 [expr {$top - 0.38}] 5.9 -15.5
 stack 4.6 -17 5.9 -15.5 2 3
-rect metal2 37 [expr {$rb_bottom}] 40.5 [expr {$rb_bottom + 0.38}]
-rect metal3 39.2 $rb_bottom 40.5 -15.5
-stack 39.2 $rb_bottom 40.5 [expr {$rb_bottom + 1.2}] 2 3
+rect metal2 39 [expr {$rb_bottom}] 42.5 [expr {$rb_bottom + 0.38}]
+rect metal3 41.2 $rb_bottom 42.5 -15.5
+stack 41.2 $rb_bottom 42.5 [expr {$rb_bottom + 1.2}] 2 3
 
 # base to Rb through a Metal4 drop from the rail
-rect metal2 37 [expr {$top - 0.38}] 38.2 -18.4
-stack 37 -19.8 38.2 -18.6 2 4
-rect metal4 37 -19.8 38.2 -4
+rect metal2 39 [expr {$top - 0.38}] 40.2 -18.4
+stack 39 -19.8 40.2 -18.6 2 4
+rect metal4 39 -19.8 40.2 -4
 
 # refb and refe from the Qref row
-rect metal2 11 [expr {$top - 0.38}] 12 -13.5
-rect metal2 11 -14.5 157.5 -13.5
+rect metal2 35 [expr {$top - 0.38}] 36 -13.5
+rect metal2 35 -14.5 157.5 -13.5
 rect metal2 0.5 [expr {$top - 0.3}] 1.5 -11.5
 rect metal2 0.5 -12.5 146.5 -11.5
 
@@ -267,6 +267,20 @@ top_bar $x1 $y1 $x2 $y2 29 2 n -15.5
 stack 45 -17 50 -15.5 3 6
 bottom_bar -14 $y1 $x2 $y2 s [expr {$y1 - 3}]
 stack -12.6 [expr {$y1 - 2.8}] -10.2 [expr {$y1 - 0.2}] 1 5
+
+# Cc across Rref: top plate ibias, joined to Cref's bar, bottom plate refb up its east side to the refb line
+set cref_right $x2
+lassign [device cap_cmim Cc 107 0 w 10 l 10] x1 y1 x2 y2
+select cell Cc
+move to 107 [expr {$top - ($y2 - $y1)}]
+lassign [box values] x1 y1 x2 y2
+select clear
+# A single unit has no straps to its edge, so the bar runs down over its whole top plate
+rect metal6 [expr {$x1 + 0.8}] [expr {$y2 - 2}] [expr {$x2 - 0.8}] -15.5
+rect metal6 [expr {$cref_right - 1}] [expr {$y2 + 0.6}] [expr {$x2 - 0.8}] -15.5
+rect metal5 [expr {$x2 - 0.3}] $y1 121 $y2
+rect metal5 119.8 $y1 121 -13.5
+stack 119.8 -14.5 121 -13.5 2 5
 
 # INPUT
 # Cin's top plate is in, its bottom plate base, which climbs on Metal5 to the base rail
