@@ -155,6 +155,7 @@ def measure(data):
         if abs(reads[1] - reads[0]) > SETTLED * current:
             raise MeasureError(f"idle current of {rail} still moves: {reads[0]:.6g} then {reads[1]:.6g} A")
         rails.append(at(data, rail, time) * reads[1])
+        figures[f"{drawn}_idle_ua"] = reads[1] * 1e6
     on = vce_at(data, time)
     for device, vce in on.items():
         figures[f"vce_{device}_dc_v"] = vce

@@ -138,6 +138,20 @@ def test_power_counts_the_steering_and_logic_rails():
     assert figures["idle_current_ma"] == pytest.approx(4.0, rel=1e-6)
 
 
+def test_steering_and_logic_currents_in_high_gain():
+    # Q2d's off current on vcc_steer and the logic's on vdd_lv, each read alone
+    figures = measure(bench_data(steer=30e-6, logic=10e-6))
+    assert figures["steer_idle_ua"] == pytest.approx(30.0, rel=1e-6)
+    assert figures["logic_idle_ua"] == pytest.approx(10.0, rel=1e-6)
+
+
+def test_steering_current_is_read_at_the_second_read():
+    # A drift inside the settling share moves the figure to the later read
+    figures = measure(bench_data(steer=30e-6, steer_drift=0.01))
+    assert figures["steer_idle_ua"] != pytest.approx(30.0, rel=1e-9)
+    assert figures["steer_idle_ua"] == pytest.approx(30.3, rel=1e-6)
+
+
 @pytest.mark.parametrize("drift", [0.2, -0.2])
 def test_moving_steering_current_fails(drift):
     # 20 percent of 1 mA is 5 percent of the vcc current, above the settling share
@@ -439,6 +453,9 @@ def standin_figures():
         # vcc_steer sits at vdd above mid
         "vce_q2d_dc_v": (standin.R_COLL + standin.R_Q2) * standin.IC1,
         "overload_trips": 0,
+        # The stand-in draws nothing from vcc_steer and vdd_lv
+        "steer_idle_ua": 0.0,
+        "logic_idle_ua": 0.0,
         "vce_dc_max_v": standin.VDD,
         "idle_current_ma": current * 1e3,
         "power_mw": standin.VDD * current * 1e3,
