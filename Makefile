@@ -90,7 +90,7 @@ corners: netlist layout
 
 # Outside CI: every bench at the crossings of process, passives and supply
 CROSSINGS := fast_hot_low slow_hot_high hbt_slow_passive_fast_cold hbt_slow_passive_fast_hot \
-  hbt_fast_passive_slow_cold hbt_fast_passive_slow_hot
+  hbt_fast_passive_slow_cold hbt_fast_passive_slow_hot mos_sf_cold
 crossings: netlist layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(BENCHES); do echo $$corner $$bench; done; done | \

@@ -17,12 +17,14 @@ rload rfout 0 50
 
 * GAIN STEP AND LOGIC PINS
 * The steering rail and the logic supply come up with vcc, and reset is held until 200 ns as a
-* power-on reset would be. High gain is asked for, and no clock runs.
+* power-on reset would be. High gain is asked for, and no clock runs. --at request_ohm=1e12 leaves
+* gain_lo open, for the power-up with the pin undriven (outside CI).
+.param request_ohm=1k
 vsteer vcc_steer 0 pwl(0 0 100n {vdd})
 vlv vdd_lv 0 pwl(0 0 100n {vdd_lv})
 vreset reset 0 pwl(0 0 200n 0 201n {vdd_lv})
 rreset reset rst_n 1k
-rrequest gain_lo 0 1k
+rrequest gain_lo 0 {request_ohm}
 rclock clk 0 1k
 rhold1 hold_sel1 0 1k
 rhold0 hold_sel0 0 1k
