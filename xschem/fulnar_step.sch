@@ -7,34 +7,30 @@ E {}
 T {STEERING DEVICE Q2d} -40 -160 0 0 0.4 0.4 {}
 T {Five separate Nx=10 instances, five times Q2's area, so Q2 keeps 1/6 of Ic1 in low gain and the step is 20 log 6 = 15.6 dB. Four would leave 1.3 dB of margin on the 12 dB step, six too little low-gain S21 at slow_hot.} -40 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q2d_a model=npn13G2 spiceprefix=X Nx=10}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=steer_collector}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vcc_steer}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vb2d}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=mid}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2d_b model=npn13G2 spiceprefix=X Nx=10}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 lab=steer_collector}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 lab=vcc_steer}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=vb2d}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l7 lab=mid}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q2d_c model=npn13G2 spiceprefix=X Nx=10}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 lab=steer_collector}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 lab=vcc_steer}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=vb2d}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l11 lab=mid}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l12 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q2d_d model=npn13G2 spiceprefix=X Nx=10}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l13 lab=steer_collector}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l13 lab=vcc_steer}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=vb2d}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l15 lab=mid}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l16 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Q2d_e model=npn13G2 spiceprefix=X Nx=10}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l17 lab=steer_collector}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l17 lab=vcc_steer}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l18 lab=vb2d}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l19 lab=mid}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l20 lab=vss}
-T {50 ohm in the collectors damps the steering lead with their capacitance, a tank near 13 GHz. Undamped, it made low gain oscillate there with 0.1 nH on vss_rf, since the bases return through that lead. It drops 0.17 V at 3.3 mA.} -40 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 1000 0 0 0 {name=Rsteer w=10e-6 l=70e-6 model=rsil body=vss spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
-C {devices/lab_pin.sym} 1000 -30 0 0 {name=lsteer_top lab=vcc_steer}
-C {devices/lab_pin.sym} 1000 30 0 0 {name=lsteer_bottom lab=steer_collector}
 T {BASE SWITCHES} -40 -640 0 0 0.4 0.4 {}
 T {S_on joins vb2d to vb2 in low gain. 320 um gives 40 ohm at slow_hot, so Q2d's base current (25 uA under a blocker) drops 1 mV and the split stays at the area ratio. Its well sits on vb2, the higher side.} -40 -560 0 0 0.25 0.25 {}
 T {S_off holds vb2d at the divider's 0.75 vcc tap in high gain, about 0.25 V below vb2, so that S_on's closing shares little charge with Cb2 and pulls vb2 down little. Q2d then carries up to 30 uA (slow_hot) in high gain. It only discharges Cb2d in the mode change, so 20 um is enough.} -40 -520 0 0 0.25 0.25 {}
@@ -52,7 +48,7 @@ C {devices/lab_pin.sym} 220 -400 0 1 {name=l28 lab=vb2d}
 C {sg13g2_pr/cap_cmim.sym} 400 -400 0 0 {name=Cb2d model=cap_cmim w=60e-6 l=60e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 400 -430 0 0 {name=l29 lab=vb2d}
 C {devices/lab_pin.sym} 400 -370 0 0 {name=l30 lab=vss_rf}
-T {SUPPLY DAMPING} -40 -960 0 0 0.4 0.4 {}
+T {SUPPLY DAMPING} -40 -1040 0 0 0.4 0.4 {}
 T {A vcc lead of 0.3 to 1.5 nH resonates the core's 9.6 pF Cdec near the band. 40 pF behind 2 ohm moves the resonance below 1.3 GHz and damps it, and holds S21 within 0.34 dB of an ideal supply.} -40 -880 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 0 -800 0 0 {name=Rdamp w=20e-6 l=4.5e-6 model=rsil body=vss spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 0 -830 0 0 {name=l31 lab=vcc}
@@ -60,10 +56,20 @@ C {devices/lab_pin.sym} 0 -770 0 0 {name=l32 lab=damp}
 C {sg13g2_pr/cap_cmim.sym} 200 -800 0 0 {name=Cdamp model=cap_cmim w=163e-6 l=163e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 200 -830 0 0 {name=l33 lab=damp}
 C {devices/lab_pin.sym} 200 -770 0 0 {name=l34 lab=vss}
-T {15 ohm between the two grounds damps their leads above 20 GHz: vcc and vss joined by Cdec and Cdamp resonate on their two leads near 27 GHz, and vss_rf on its lead with the cascode bases near 36 GHz. At 2.44 GHz it is three times the reactance of a 0.3 nH vss lead and ten times that of 0.1 nH on vss_rf, so the input loop keeps its own return.} -40 -920 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 400 -800 0 0 {name=Rtie w=10e-6 l=20e-6 model=rsil body=vss spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+T {Rtie and Ctie, 10 ohm behind 2 pF between the two grounds, damp their leads above 20 GHz. vcc and vss joined by Cdec and Cdamp resonate on their two leads near 27 GHz, and vss_rf on its lead with the cascode bases near 36 GHz. Ctie keeps the tie near 34 ohm at 2.44 GHz, so that the input loop keeps its own return.} -40 -960 0 0 0.25 0.25 {}
+T {Rsteer_damp and Csteer_damp, 100 ohm behind 1 pF from vcc_steer to vss, damp the steering lead with Q2d's collector capacitance, a tank near 13 GHz. Undamped, it made low gain oscillate there with 0.1 nH on vss_rf, since Q2d's bases return through that lead. A resistor in the collectors instead saturated Q2d under the blocker.} -40 -920 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 400 -800 0 0 {name=Rtie w=10e-6 l=13e-6 model=rsil body=vss spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 400 -830 0 0 {name=ltie_top lab=vss}
-C {devices/lab_pin.sym} 400 -770 0 0 {name=ltie_bottom lab=vss_rf}
+C {devices/lab_pin.sym} 400 -770 0 0 {name=ltie_bottom lab=ground_tie}
+C {sg13g2_pr/cap_cmim.sym} 600 -800 0 0 {name=Ctie model=cap_cmim w=36.5e-6 l=36.5e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {devices/lab_pin.sym} 600 -830 0 0 {name=lctie_top lab=ground_tie}
+C {devices/lab_pin.sym} 600 -770 0 0 {name=lctie_bottom lab=vss_rf}
+C {sg13g2_pr/rsil.sym} 800 -800 0 0 {name=Rsteer_damp w=2e-6 l=27.4e-6 model=rsil body=vss spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} 800 -830 0 0 {name=lsteer_damp_top lab=vcc_steer}
+C {devices/lab_pin.sym} 800 -770 0 0 {name=lsteer_damp_bottom lab=steer_damp}
+C {sg13g2_pr/cap_cmim.sym} 1000 -800 0 0 {name=Csteer_damp model=cap_cmim w=26e-6 l=26e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {devices/lab_pin.sym} 1000 -830 0 0 {name=lcsteer_damp_top lab=steer_damp}
+C {devices/lab_pin.sym} 1000 -770 0 0 {name=lcsteer_damp_bottom lab=vss}
 T {GAIN REQUEST PULL-DOWN} -40 -1360 0 0 0.4 0.4 {}
 T {220 k, so an open gain_lo reads as high gain and a driven one costs 6 uA} -40 -1280 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 0 -1200 0 0 {name=Rpull w=0.5e-6 l=74e-6 model=rhigh body=vss spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
