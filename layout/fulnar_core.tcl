@@ -180,6 +180,18 @@ rect metal2 167 98.0 $x2 [expr {$y1 + 0.38}]
 stack 167 98.0 171 100.3 2 6
 rect metal2 $x1 [expr {$y2 - 0.38}] $x2 113
 
+# Output snubber: Csn's bottom plate joins the rfout bar on Metal5, its top plate drops west to Rsn,
+# whose foot reaches the upper ptap row
+lassign [device cap_cmim Csn 136 70 w 10 l 10] x1 y1 x2 y2
+rect metal5 [expr {$x2 - 0.3}] $y1 150 $y2
+rect metal6 130 [expr {$y1 + 1.5}] [expr {$x1 + 2}] [expr {$y2 - 1.5}]
+stack 130.5 [expr {$y1 + 2}] 132.5 [expr {$y2 - 2}] 2 6
+lassign [resistor rsil Rsn 124 30 2 13] x1 y1 x2 y2
+rect metal2 124.5 [expr {$y2 - 0.3}] 125.5 75
+rect metal2 124.5 72 132.5 75
+rect metal2 124.5 9.2 125.5 [expr {$y1 + 0.3}]
+stack 124.5 9.2 125.5 10.8 1 2
+
 # SUPPLY
 # Magic's cap_cmim generator draws at most 30 um a side, so each large MIM is an array of equal units of the
 # schematic's area (Cdec and Cb2 9 x 26.67 um, Cref 4 x 29 um, Cin 4 x 22 um); LVS merges the units in parallel.

@@ -135,6 +135,10 @@ C {sg13g2_pr/rppd.sym} 1800 -800 0 0 {name=Rbl w=0.5e-6 l=194e-6 model=rppd body
 C {devices/lab_pin.sym} 1800 -830 0 0 {name=l77 lab=mid}
 C {devices/lab_pin.sym} 1800 -770 0 0 {name=l78 lab=vss}
 T {100 k bleed holds Vce1 near 1.3 V while ibias is off} 1820 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2100 -800 0 0 {name=Rsn w=2e-6 l=13e-6 model=rsil body=vss spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} 2100 -830 0 0 {name=l93 lab=snub}
+C {devices/lab_pin.sym} 2100 -770 0 0 {name=l94 lab=vss}
+T {50 ohm behind Csn damps the output above 20 GHz, where coll and rfout couple to vss and Cb2 returns through the vss_rf lead. Without it K fell to 0.27 at slow_cold with both ground leads and a 1.5 nH vcc lead} 2120 -760 0 0 0.2 0.2 {}
 T {CAPACITORS} -40 -1320 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -1200 0 0 {name=Cin model=cap_cmim w=44e-6 l=44e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 0 -1230 0 0 {name=l79 lab=in}
@@ -164,6 +168,10 @@ C {sg13g2_pr/cap_cmim.sym} 1800 -1200 0 0 {name=Cc model=cap_cmim w=10e-6 l=10e-
 C {devices/lab_pin.sym} 1800 -1230 0 0 {name=l91 lab=ibias}
 C {devices/lab_pin.sym} 1800 -1170 0 0 {name=l92 lab=refb}
 T {0.15 p across Rref diode-connects Qref at the mirror loop's crossing. Without it the 516 k leaves 47 degrees at fast_cold} 1820 -1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 -1200 0 0 {name=Csn model=cap_cmim w=10e-6 l=10e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {devices/lab_pin.sym} 2100 -1230 0 0 {name=l95 lab=snub}
+C {devices/lab_pin.sym} 2100 -1170 0 0 {name=l96 lab=rfout}
+T {0.15 p, 440 ohm at 2.44 GHz, so the snubber costs little of S21 and S22} 2120 -1160 0 0 0.2 0.2 {}
 T {PORTS} -40 -2020 0 0 0.4 0.4 {}
 C {devices/iopin.sym} 0 -1900 0 0 {name=p1 lab=in}
 C {devices/iopin.sym} 150 -1900 0 0 {name=p2 lab=emit}
