@@ -34,6 +34,9 @@ set wr_singlescale
 set wr_vecnames
 save v(source) v(flag) v(vdd_lv) v(xdut.mid) v(xdut.coll)
 shell rm -f detector.dat
+* Gear integration, since the trapezoidal rule stopped on a timestep too small in Q1 in two of
+* twenty mismatch samples at fast_cold. Nominal levels move by 0.05 dB
+option method=gear
 tran 10p 440n 0 25p
 let source = v(source)
 let flag = v(flag)

@@ -6,12 +6,12 @@
 * A 10 ns ramp outruns vb2, which Cb2 holds back through the divider, and puts 2 V across Q2
 * while it is off. No real supply is that fast, so vcc takes 100 ns.
 vcc vcc 0 pwl(0 0 100n {vdd})
-iref vcc ibias pwl(0 0 300n 0 310n 100u)
+iref vcc ibias pwl(0 0 400n 0 410n 100u)
 
 * -30 DBM TONE FROM 50 OHM
 * 20 mV peak open circuit is 1 uW available from 50 ohm. The tone waits 1.1 us after the
 * reference, so that a compensated mirror can settle within 1 us and the idle state be read after it.
-vsrc source 0 sin(0 20m 2.44e9 1410n)
+vsrc source 0 sin(0 20m 2.44e9 1510n)
 rsrc source rfin 50
 rload rfout 0 50
 
@@ -39,7 +39,7 @@ xdut rfin rfout vcc ibias 0 0 vcc_steer vdd_lv gain_lo clk rst_n hold_sel1 hold_
 set num_threads=1
 shell rm -f function.dat
 * Steps of at most 25 ps keep the tone at 16 points a period for the DFT
-tran 100p 1510n 0 25p uic
+tran 100p 1610n 0 25p uic
 set wr_singlescale
 set wr_vecnames
 

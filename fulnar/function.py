@@ -10,12 +10,13 @@ from fulnar.spectrum import SpectrumError, tone_amplitude
 from fulnar.wrdata import DataError, read
 
 # TIMES OF THE FUNCTION BENCH
-# vcc is up at 100 ns, the reference ramps from 300 to 310 ns, the tone starts at 1410 ns
-OFF_READS = (250e-9, 300e-9)
-# The idle state is read 10 ns before the tone, since a read at 1410 ns interpolates into its first step.
+# vcc is up at 100 ns, the reference ramps from 400 to 410 ns, the tone starts at 1510 ns.
+# The off state is read 250 ns after vcc, since vb2's 25 pF and mid's slow rise take that long cold.
+OFF_READS = (350e-9, 400e-9)
+# The idle state is read 10 ns before the tone, since a read at 1510 ns interpolates into its first step.
 # Ic1 must have settled by the first read, which leaves the bias more than 1 us after the reference.
-IDLE_READS = (1350e-9, 1400e-9)
-GAIN_WINDOW = (1460e-9, 1510e-9)
+IDLE_READS = (1450e-9, 1500e-9)
+GAIN_WINDOW = (1560e-9, 1610e-9)
 TONE = 2.44e9
 # Reset is released at 200 ns; the overload output is watched from 300 ns to the end
 WATCH_START = 300e-9

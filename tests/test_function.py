@@ -14,13 +14,13 @@ DEVICES = ("q1", "q2", "qref")
 
 # TIMES OF THE DECK AND ITS READS
 # Typed here rather than taken from fulnar.function, so that a slip there moves the figures
-TONE_START = 1410e-9
-OFF_END = 310e-9
-OFF_READS = (250e-9, 300e-9)
-IDLE_READS = (1350e-9, 1400e-9)
-GAIN_WINDOW = (1460e-9, 1510e-9)
-# The reference ramps over the 10 ns before OFF_END, so its step is at 305 ns
-REFERENCE_STEP = 305e-9
+TONE_START = 1510e-9
+OFF_END = 410e-9
+OFF_READS = (350e-9, 400e-9)
+IDLE_READS = (1450e-9, 1500e-9)
+GAIN_WINDOW = (1560e-9, 1610e-9)
+# The reference ramps over the 10 ns before OFF_END, so its step is at 405 ns
+REFERENCE_STEP = 405e-9
 
 
 def bench_data(source=0.02, output=0.04, early_output=None, on=(0.9, 1.0, 0.8), off=(1.1, 0.9, 0.05),
@@ -253,9 +253,9 @@ def test_bias_settle_counts_from_the_reference_step(delay):
 
 
 def test_bias_settle_is_the_last_exit_from_the_band():
-    # Settled at 0.23 us, then 2 percent high from 600 to 700 ns, so in the band from 700.5 ns on
+    # Settled at 0.23 us, then 2 percent high from 700 to 800 ns, so in the band from 800.5 ns on
     def settle(t):
-        bump = np.interp(t + 305e-9, [599e-9, 600e-9, 700e-9, 701e-9], [0.0, 0.02, 0.02, 0.0])
+        bump = np.interp(t + 405e-9, [699e-9, 700e-9, 800e-9, 801e-9], [0.0, 0.02, 0.02, 0.0])
         return 1 - np.exp(-t / 50e-9) + bump
     figures = measure(bench_data(settle=settle))
     assert figures["bias_settle_us"] == pytest.approx(0.3955, abs=0.002)
