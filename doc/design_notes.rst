@@ -1164,6 +1164,11 @@ Runs outside CI
   4.78 dB in low gain and a Vce peak of 1.47 V. The level shifter alone, in a
   scratch deck with 3 pF and 0.3 pF on its outputs, switches in 4.1 to
   10.0 ns there.
+- Power-up with gain_lo open on the final circuit: `signoff sim
+  signoff/fulnar.toml function --corner tt --at request_ohm=1e12` (extracted
+  core) comes up in high gain, 18.19 dB, 9.00 mW, no overload trip.
+- MOS_SF_RECORD
+- The records below are of the first cut.
 - Power-up with gain_lo open: the function deck with gain_lo's drive removed,
   at tt with the detector's first cut, comes up in high gain (18.23 dB, 8.72 mW, no overload trip). The
   level shifter alone came up in high gain (lo_hv below 5 mV) at tt and at
@@ -1394,101 +1399,177 @@ Two grounds and the switch-over
 
 The first cut's review found one ground lead common to the input and output
 loops, a loose bias feed under the blocker, a dip of vb2 as S_on closes and a
-detector whose ground was not mid's. This landing carries part of the fix.
+detector whose ground was not mid's. This section records the fix of each.
 
-Built
-~~~~~
+Two grounds
+~~~~~~~~~~~
 
 - A second ground pin, vss_rf, on fulnar, fulnar_ac, fulnar_core and
-  fulnar_step. It takes Le's lower end, Cb2's and Cb2d's bottom plates and the
-  detector's rectifier, replica and bias diodes. vss keeps the substrate and
-  every other return. In the core's layout Cb2's bottom-plate bar is vss_rf with
-  no substrate tie, and the divider's foot crosses it on Metal3 to the vss
-  strip (signoff run fulnar_core: DRC, LVS and extraction pass).
+  fulnar_step. It takes Le's lower end, the bottom plates of Cb2, Cb2d and
+  Cvb2 and the detector's rectifier, replica and bias diodes. vss keeps the
+  substrate and every other return. In the core's layout Cb2's bottom-plate
+  bar is vss_rf with no substrate tie, and the divider's foot crosses it on
+  Metal3 to the vss strip.
 - The design assumes no lead on vss_rf, since Le is the whole degeneration.
-  The package bench adds 0.1 nH to it, and sweeps K and abs(Delta) from 0.1 to
+  The package bench adds 0.1 nH to it and sweeps K and abs(Delta) from 0.1 to
   30 GHz. Above 10 GHz the lumped coils make those figures indicative.
-- vb2d's off level moved from 0.5 to 0.75 vcc, the divider's joint between its
-  second and third units, so `tap` is now that joint.
-- The function bench prints Ic1's settling after the reference's ramp
-  (bias_settle_us, from the current in Le), and reads its idle figures after
-  1 us of it.
-- A detector bench ramps one 2.44 GHz tone up 30 dB and back in high gain and
-  prints the set and clear levels and the level at which Q2 reaches 1.5 V.
+- Three resonances above 10 GHz remained, each found with small-signal runs
+  of the package bench (schematic and extracted core):
+
+  - Low gain with 0.1 nH on vss_rf (K -28.7 near 13 GHz at tt, schematic
+    core). The 1 nH steering lead resonates with Q2d's collector capacitance
+    at 13.2 GHz, and Q2d is common-base with its bases returned through that
+    lead. A snubber in fulnar_step, 100 ohm behind 1 pF from vcc_steer to vss,
+    damps the tank with no DC drop.
+  - High gain with 0.3 nH on vss (K 0.60 near 29 GHz, extracted core). Cdec
+    and Cdamp join vcc and vss into one island that resonates on its two
+    leads near 27 GHz, and the island's voltage reaches mid through Q1's
+    collector-substrate capacitance. A tie of 10 ohm behind 2 pF from vss to
+    vss_rf in fulnar_step damps it and the vss_rf lead's own resonance near
+    36 GHz. At 2.44 GHz the tie is about 34 ohm, so the input loop keeps its
+    own return.
+  - High gain with both ground leads and a vcc lead (K 0.27 at slow_cold near
+    30 GHz, extracted core only). The drawn capacitance of coll and rfout to
+    vss closes a loop through Cb2's return on vss_rf's lead. A snubber in the
+    core, 50 ohm (Rsn, rsil) behind 0.15 pF (Csn) from rfout to vss, lifts K
+    to 1.60 or more at every corner and costs about 0.01 dB of S21.
+
+- A planted fault puts Cb2's bottom plate on vss in the schematic and the
+  layout alike. vss_rf_stability catches it (K -93.5 at fast_cold). Since
+  Cvb2 went in, ground_stability no longer does (K 1.11 at fast_cold), which
+  stands in signoff/pending. The design is not weakened to catch it.
+
+A stiff bias feed
+~~~~~~~~~~~~~~~~~
+
+Under the -10 dBm blocker in low gain the blocker rectifies in Q1, and the
+feed holds Q1's mean current, and with it the wanted gain, by its DC
+impedance against r_pi1. We swept Rb on the extracted core (blocker bench,
+Rref from the mirror's formula each time, `signoff sim signoff/fulnar.toml
+blocker` at each corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rb
+     - fast_cold
+     - fast_hot
+     - tt
+     - slow_cold
+     - slow_hot
+   * - 10 kohm
+     - +0.99 dB
+     - +0.98 dB
+     - +0.32 dB
+     - -0.27 dB
+     - -0.42 dB
+   * - 12 kohm
+     - +0.85 dB
+     - +0.77 dB
+     - +0.10 dB
+     - -0.51 dB
+     - -0.60 dB
+   * - 14 kohm
+     - +0.74 dB
+     - +0.62 dB
+     - -0.06 dB
+     - -0.68 dB
+     - -0.72 dB
+
+- Rb is 12 kohm (rppd, 0.5 by 23.3 um) and Rref 516 kohm (rppd, sixteen
+  segments of 63.5 um). 14 kohm holds 0.11 dB more margin, but its 1181 um
+  Rref does not fit in sixteen segments beside Cref, and a drawn try with
+  longer segments extracted each one 0.8 um short.
+- Cc, 0.15 pF across Rref, diode-connects Qref at the loop's crossing. With Rb
+  at 12 kohm and no Cc the mirror loop keeps 47 degrees at fast_cold on the
+  schematic core. With Cc it keeps 99 to 106 degrees at every corner on the
+  extracted core (loop bench). This closes the ringing recorded under Mirror
+  loop rang at power-up. 0.3 pF settled in 0.83 us at slow_cold on the
+  schematic core, 0.15 pF in 0.57 us.
+- Bias settling after the reference: 0.43 to 0.60 us on the extracted core
+  (function bench, worst at slow_cold).
+- Ic1 / Iref over 200 fixed-seed samples at tt (`make mismatch`, extracted
+  core): mean 40.19, sigma 1.80 percent, 38.46 to 41.98. It was 4.0 percent
+  with Rb at 2.6 kohm.
+- The Rb feed's term is 3.7 percent of F - 1 at tt (model bench), against 15
+  percent at 2.6 kohm. High-gain NF at tt fell from 1.400 to 1.244 dB (noise
+  bench), before the larger detector.
+
+A quiet switch-over
+~~~~~~~~~~~~~~~~~~~
+
+- vb2d's off level is 0.75 vcc, the divider's joint between its second and
+  third units, so `tap` is now that joint.
+- Cvb2, 15.4 pF from vb2 to vss_rf in fulnar_step beside S_on, supplies the
+  charge that S_on and Q2d's base take as low gain comes on. With Rb at
+  12 kohm the mode-change bench with the blocker peaked at 1.614 V at
+  fast_cold (extracted core). Cvb2 brings it to 1.589 V. A smaller Cb2d
+  (3.5 pF) changed the peak by 0.4 mV, and the same 15.4 pF in the core would
+  act alike but needs a second array outside the drawn core's area.
+- The set path from lo to S_on takes 0.8 ns at fast_cold (1.3 ns before),
+  with S_on's drivers 2 to 2.5 times larger.
+- Q2d's current in high gain, read on vcc_steer by the function bench
+  (steer_idle_ua), is 1.6 to 4.3 uA over 200 samples at tt.
+- The function bench reads its ibias-off state at 350 and 400 ns, 100 ns later
+  than before, since vb2's 25 pF and mid's rise take that long at slow_cold.
+
+The detector
+~~~~~~~~~~~~
+
+- Thirty-two npn13G2 Nx=1 a side, sense and replica, at about 47 uA a side,
+  with their emitters on vss_rf. The ratio between the two groups has a
+  2.5 percent sigma from the kit's mismatch.
+- A 1.9 pF MIM from mid gives the rectifier 93 percent of mid's swing, about
+  1.5 Vt at the set level at fast_cold. We added no gain before the
+  rectifier.
+- The replica's equal MIM hangs on mid through 2 kohm and 37 fF, so it follows
+  mid's steps within about 0.3 ns and takes about a seventh of the carrier.
+- PMOS mirrors 28 um by 1 um. The NMOS units set the clear at 1.375 and the set
+  at 1.47 of the replica's current.
+- A self-biased inverter with 100 kohm feedback holds the compare node near its
+  threshold, so the mirrors see the same voltages in both states and the clear
+  comes at the current balance.
+- Two RC-delayed copies of the mode hold the compare node low for about 10 ns
+  after each change of mode.
+- The detector bench runs on Gear integration, since the trapezoidal rule
+  stopped in two of twenty mismatch samples at fast_cold.
 
 Figures
 ~~~~~~~
 
 Single bench runs, `signoff sim signoff/fulnar.toml BENCH --corner C
---samples 0`, extracted core, fulnar_step as its schematic.
+--samples 0`, extracted core, fulnar_step as its schematic, on the final
+circuit unless marked. Every row at every corner is in the README's table.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - tt
      - fast_cold
      - slow_cold
    * - overload bench, Vce peak (V)
-     -
-     - 1.575
-     - 1.491
+     - 1.521
+     - 1.478 (before Cvb2)
    * - overload bench, release error (clocks)
+     - -0.05
+     - +0.03 (before Cvb2)
+   * - mode-change bench with the blocker, Vce peak (V)
+     - 1.589
      -
-     - -0.08
-     - +1.02
-   * - detector set level (dBm)
-     - -21.63
-     - -23.82
-     -
+   * - detector set margin (dB)
+     - 2.18 (before Cvb2)
+     - 5.35 (before Cvb2)
    * - detector clear level (dBm)
-     - -27.05
-     - -28.40
-     -
-   * - level where Q2 reaches 1.5 V (dBm)
-     - -17.61
-     - -21.79
-     -
-   * - high-gain NF (dB)
-     - 1.415
-     -
-     -
+     - -26.79 (before Cvb2)
+     - -27.44 (before Cvb2)
+   * - package, least K with both ground leads
+     - 1.60
+     - 2.20
    * - bias settling (us)
-     - 0.110
-     -
-     -
-   * - package, K with 0.3 nH on vss
-     - 0.61
-     -
-     -
-   * - package, K with 0.1 nH on vss_rf
-     - -10.6
-     -
-     -
+     - 0.49
+     - 0.60
 
-The off level alone brings the overload bench's peak at fast_cold from 1.662 V
-to 1.575 V. In 20 fixed-seed mismatch samples at fast_cold (detector bench, `signoff sim
-... detector --corner fast_cold --samples 20`, extracted core) the set level
-spreads from -26.3 to -21.9 dBm (sigma 1.3 dB) and the clear level from -32.7
-to -25.6 dBm (sigma 2.1 dB). Five samples clear below -30 dBm and one sets
-0.26 dB past Q2's 1.5 V level, so both mismatch rows stay pending. The 200
-samples of `make detector-mismatch` were not run. Every figure at every corner is in the sign-off run's table
-(build/signoff/fulnar/spec/table.md).
-
-Not built yet
-~~~~~~~~~~~~~
-
-- The stiff bias feed. Review runs on the schematic core meet blocker_gain with
-  Rb of 8.5 to 10 kohm, which needs Rref near 390 kohm and a capacitor across
-  it for the mirror loop's margin. A scratch function run at tt with Rb and
-  Rref scaled 3.85 times and an ideal 0.2 pF or 0.5 pF across Rref settled in
-  0.50 or 0.61 us, with Ic1 overshooting 26 or 6 percent. The core is not
-  redrawn with them, so Rb stays 2.6 kohm.
-- Cb2 at 25 pF, which the mode change with the blocker needs at fast_cold.
-- The 5 ns set path and the detector at 1.5 to 2 Vt with a 3 percent offset.
-- The planted fault with Cb2 on vss, which needs ground_stability met first.
-- Q2d's off current in high gain at every corner, and the Rb feed's new term
-  of F - 1, both of which wait on the redraw.
+DETECTOR_SAMPLES
 
 
 Design failures
@@ -1623,6 +1704,8 @@ Wanted gain under the blocker
    rectification. The split between Q2 and Q2d held (0.828 steered), so the
    step's base paths are not the cause. First attempt, recorded here: none in
    fulnar_step can reach Q1's bias. The row stays pending for the core.
+   Rb of 12 kohm in the redrawn core meets it at every corner (A stiff bias
+   feed).
 
 Detector tripped at power-up and on its own offset
    In the power row's twenty mismatch samples at tt, sample 17 showed the
@@ -1695,6 +1778,66 @@ Detector retriggered at release
    (-0.08 clocks), so it stands until the detector is reworked with gain
    before the rectifier.
 
+50 ohm in Q2d's collectors
+   It damped the 13 GHz steering tank and met every package row, but it
+   saturated Q2d under the -10 dBm blocker, and the wanted gain's change went
+   from 1.29 to 9.47 dB at tt (schematic core). The AC-only snubber replaced
+   it.
+
+Steering snubber on vss_rf
+   The steered RF current then loaded Le's return and cost 0.25 dB of
+   low-gain S11 with 0.1 nH on vss_rf. It returns to vss.
+
+A plain 10 to 15 ohm tie between the grounds
+   It added resistance to Le's return at 2.44 GHz and cost 0.2 dB of low-gain
+   S11 at fast_cold. 2 pF in series keeps the damping above 20 GHz and cuts
+   the cost to about 0.08 dB.
+
+Resistors in the cascode bases
+   A series resistor with Cb2 or Cb2d, or in Q2's base, did not damp any of
+   the three resonances. A resistor in a common-base device's base shows as
+   inductance at its emitter.
+
+Package rows tried on the extracted core before the output snubber
+   The tie at 0.1 to 20 ohm, Cdamp or Cdec on vss_rf, a damped MIM from vcc to
+   vss_rf, a damped shunt at the input and Cb2 at 25 pF left the case with
+   both ground leads at 0.76 or less. A snubber at mid (50 ohm behind 0.2 pF
+   to vss_rf) reached 0.60. The one at rfout reached 1.81 at tt.
+
+Clear far below the set
+   With a plain current comparator the sense copy PMOS went into triode
+   while compare was high and the node slewed on about 1 uA, so the clear
+   came 3 dB below the current balance (4.4 dB hysteresis at fast_cold). The
+   feedback inverter brings the hysteresis to 2.0 dB.
+
+Clamps on the compare node
+   An NMOS clamp gated from replica_n and a PMOS clamp gated from sense_c did
+   not conduct, and compare still reached 1.94 V. They were dropped for the
+   feedback inverter.
+
+False trips at mode changes
+   Going into low gain vb2 dips 0.15 V and recovers over about 20 ns, and the
+   replica's 0.3 ns lag puts the sense base 3 to 5 mV ahead, which tripped
+   the flag. Going back, S_on's channel charge lifts vb2 by 90 mV and tripped
+   it again. The blanking holds the compare node low for about 10 ns after
+   each change.
+
+PMOS diodes too narrow
+   At 47 uA a 12 um by 2 um HV PMOS diode needed 1.29 V and left the
+   rectifier 0.8 V of Vce. 28 um by 1 um needs 0.93 V.
+
+Stiffer feed raised the mode-change peak
+   With Rb at 12 kohm the mode-change peak with the blocker at fast_cold rose
+   from 1.58 V (schematic core, Rb 2.6 kohm) to 1.614 V on the extracted core,
+   at the instant S_on closes. Cvb2 brought it to 1.589 V, but vb2's 25 pF
+   then left mid moving 6 mV between the function bench's off reads at
+   slow_cold, and the post refused the run. The off reads moved 100 ns later.
+
+Detector run stopped in two samples
+   On the extracted core two of twenty detector samples at fast_cold stopped
+   with a timestep too small in Q1. Gear integration ran them, with the
+   nominal levels within 0.05 dB of the trapezoidal run.
+
 Layout traps
    - Magic's device generator lost the first instance when no box was drawn,
      and does not put an array's lower-left corner at the box, so each device
@@ -1743,12 +1886,10 @@ Not run yet
 - Mismatch of the core's own mirror row (signoff/fulnar_core.toml), which runs
   at the five corners without samples.
 - The gain step's rows with mismatch, except the function bench's twenty
-  samples at tt and the detector bench's twenty at fast_cold. The 200
-  detector samples of `make detector-mismatch` and the detector bench with the
-  package's leads.
-- The gain step at the crossings, the level shifter at the MOS sf crossing and
-  the power-up with gain_lo open on this version's circuit (the records in
-  Gain step, Runs outside CI, are of the first cut).
+  samples at tt, its 200 of `make mismatch` and the detector bench's twenty at
+  fast_cold. The 200 detector samples of `make detector-mismatch` and the
+  detector bench with the package's leads were not run on this circuit.
+- The gain step at the crossings other than mos_sf_cold.
 - The detector bench at slow_cold, slow_hot and fast_hot outside the sign-off
   run.
 - The controller's flow script on the kit's OpenROAD flow.

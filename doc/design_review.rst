@@ -292,36 +292,36 @@ Findings
        common-base devices' bases, return through the same lead.
      - high
      - A second ground pin, vss_rf, for Le and the bottom plates of Cb2 and
-       Cb2d, drawn in the core with no substrate tie. The package bench with
-       vss on its own 0.3 nH still reads K 0.61 and abs(Delta) 1.07 at tt
-       near 29 GHz (extracted core), so the rows stay pending.
+       Cb2d, drawn in the core with no substrate tie, then a tie of 10 ohm
+       behind 2 pF from vss to vss_rf for the supply island's resonance near
+       27 GHz (design notes, Two grounds).
      - package bench, rows ground_stability, ground_delta, ground_s21,
-       ground_step (first two pending)
+       ground_step
    * - 32
      - Low gain oscillates above the 10 GHz window with a ground lead (K -79
        at 12.9 GHz at tt).
      - high
-     - vss_rf as in case 31, and the package rows sweep 0.1 to 30 GHz. With
-       0.1 nH on vss_rf, low gain's K is still -10.6 at tt (extracted core),
-       so the vss_rf rows stay pending.
+     - vss_rf as in case 31, and the package rows sweep 0.1 to 30 GHz. A
+       snubber from vcc_steer to vss damps the steering lead's tank near
+       13 GHz, and one from rfout to vss in the core the loop through Cb2's
+       return with both ground leads.
      - package bench, rows vss_rf_stability, vss_rf_delta, vss_rf_s21,
-       vss_rf_s11 (three pending)
+       vss_rf_s11
    * - 33
      - A -10 dBm blocker raises Q1's mean current 2.9 times and the wanted
        gain up to 1.93 dB in low gain.
      - high
-     - Rb of 8.5 to 10 kohm from a blocker sweep, Rref to match and a
-       compensated mirror. Not drawn yet.
-     - blocker bench, row blocker_gain (pending); function bench, row
-       bias_settle
+     - Rb of 12 kohm from a blocker sweep on the extracted core, Rref of
+       516 kohm and 0.15 pF across Rref, drawn.
+     - blocker bench, row blocker_gain; loop bench, row mirror_loop_margin;
+       function bench, row bias_settle
    * - 34
      - S_on's closing shares Cb2d's charge with Cb2 and pulls vb2 down in high
        gain, so Q2 reaches 1.66 to 1.69 V at fast_cold.
      - high
-     - vb2d's off level moved to the divider's 0.75 vcc tap. Cb2 at 25 pF and
-       a set path near 5 ns are not in yet.
+     - vb2d's off level moved to the divider's 0.75 vcc tap, Cvb2 (15.4 pF)
+       on vb2 beside S_on, and a set path of 0.8 ns from lo to S_on.
      - overload and mode-change benches, rows overload_vce and mode_vce
-       (mode_vce pending)
    * - 35
      - The detector's rectifier returns to vss while mid's RF reference is
        vss_rf, so the leads' voltages enter its input.
@@ -332,11 +332,9 @@ Findings
      - The detector sets where its rectifier is flat, about one Vt, so an
        offset of 15 percent moves the set level by 4 dB.
      - high
-     - Not fixed. Groups of 32 a side at about 1.3 Vt retriggered on the
-       switch back to high gain at fast_cold (design notes, Design failures),
-       so the first cut's groups of eight stand. The detector bench now
-       measures the set and clear levels at every corner and in 20 samples
-       at fast_cold.
+     - Groups of 32 a side at about 1.5 Vt of swing with a 1.9 pF coupling
+       MIM, a feedback comparator and blanking after each mode change. The
+       groups' ratio has a 2.5 percent sigma.
      - detector bench, rows detector_clear_mismatch and
        detector_set_margin_mismatch
    * - 37

@@ -27,11 +27,11 @@ rfin ── Lg (coil) ── in ── Cin ── base ── Q1 input, 12 x Nx=
                                    │                           gain_lo, clk, rst_n, hold_sel ── overload
 ibias ─────┬───────────────────────┤
         Cref ── vss          Qref collector, 3 x Nx=1
-                             Qref base ── Rref (rppd) ── ibias
+                             Qref base ── Rref (rppd), Cc ── ibias
                              Qref emitter ── Rqe (rsil) ── vss
 ```
 
-The transistors, resistors and capacitors of the amplifier form the core (xschem/fulnar_core.sch, drawn by layout/fulnar_core.tcl). The gain step, its base switches, the supply damping (40 pF behind 2 ohm), the level shifter and the overload detector form fulnar_step (xschem/fulnar_step.sch), simulated as its schematic with estimated wire loads until it is drawn. The controller is rtl/fulnar_ctrl.sv. The three coils are lumped models with a Q of 10 at 2.44 GHz (xschem/coil.sch) and sit outside the core, in spice/fulnar.spice, which also holds fulnar_ac, the same amplifier without its controller for small-signal decks, since d_cosim does not evaluate in op, ac, sp or noise.
+The transistors, resistors and capacitors of the amplifier form the core (xschem/fulnar_core.sch, drawn by layout/fulnar_core.tcl). Rb (12 kohm) and Rref (516 kohm) with Cc across Rref form a stiff bias feed, and a snubber (Rsn, Csn) from rfout to vss damps the output above 20 GHz. The gain step, its base switches and Cvb2 beside them, the supply damping (40 pF behind 2 ohm), a snubber on vcc_steer, a tie of 10 ohm behind 2 pF between the two grounds, the level shifter and the overload detector form fulnar_step (xschem/fulnar_step.sch), simulated as its schematic with estimated wire loads until it is drawn. The controller is rtl/fulnar_ctrl.sv. The three coils are lumped models with a Q of 10 at 2.44 GHz (xschem/coil.sch) and sit outside the core, in spice/fulnar.spice, which also holds fulnar_ac, the same amplifier without its controller for small-signal decks, since d_cosim does not evaluate in op, ac, sp or noise.
 
 ## Ports
 
@@ -114,7 +114,7 @@ signoff labels the rows of signoff/fulnar.toml "schematic" in its table, because
 
 The layout rules that the project measures itself (`make rules` on the built GDS): every part of every N+ area lies within 2.10 um of a substrate tie (LU.b allows 20 um), and no wide-line space is violated on Metal1 to Metal5 or TopMetal2.
 
-Five planted faults, each a patch under tests/faults/ that the faults check applies to a copy, must each fail their check: the coils' loss written as 2 pi f L Q (row nf), Rb entered ten times too long in the schematic and the layout alike (row s21, and it moves the model's figures), the level shifter's first buffers fed the wrong way round so that gain_lo = 0 gives low gain (row s21), the controller's set taken at the clock edge in place of asynchronously (row rtl_failures), and a via left out of the base rail (LVS of the core).
+Six planted faults, each a patch under tests/faults/ that the faults check applies to a copy, must each fail their check: the coils' loss written as 2 pi f L Q (row nf), Rb entered ten times too long in the schematic and the layout alike (row s21), the level shifter's first buffers fed the wrong way round so that gain_lo = 0 gives low gain (row s21), the controller's set taken at the clock edge in place of asynchronously (row rtl_failures), a via left out of the base rail (LVS of the core), and Cb2's bottom plate on vss in the schematic and the layout alike (row vss_rf_stability). The last is also entered against ground_stability, which no longer catches it since Cvb2 went in; that miss stands in signoff/pending.
 
 doc/datasheet.rst is the datasheet for a receiver designer: pins, operating conditions, every row at every corner, the curves and the model beside the simulation.
 
