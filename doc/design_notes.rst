@@ -1167,7 +1167,14 @@ Runs outside CI
 - Power-up with gain_lo open on the final circuit: `signoff sim
   signoff/fulnar.toml function --corner tt --at request_ohm=1e12` (extracted
   core) comes up in high gain, 18.19 dB, 9.00 mW, no overload trip.
-- MOS_SF_RECORD
+- The MOS sf crossing on the final circuit (`signoff sim benches/crossings.toml
+  modechange --corner mos_sf_cold`, slow NMOS, fast PMOS, vdd_lv 1.08 V, vcc
+  2.1 V, -40 C, fast HBTs and passives, extracted core): the mode change
+  settles in 0.06 us both ways, with 19.81 dB in high gain and 4.96 dB in low
+  gain. With the blocker Q2 peaks at 1.606 V, 6 mV over the 1.6 V limit that
+  the specification's corners meet (1.589 V at fast_cold). The crossing is
+  outside the sign-off corners, and we record it here as a miss to close when
+  fulnar_step is drawn.
 - The records below are of the first cut.
 - Power-up with gain_lo open: the function deck with gain_lo's drive removed,
   at tt with the detector's first cut, comes up in high gain (18.23 dB, 8.72 mW, no overload trip). The
