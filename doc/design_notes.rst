@@ -1576,7 +1576,13 @@ circuit unless marked. Every row at every corner is in the README's table.
      - 0.49
      - 0.60
 
-DETECTOR_SAMPLES
+In 20 fixed-seed mismatch samples at fast_cold (`signoff sim
+signoff/fulnar.toml detector --corner fast_cold --samples 20`, extracted core,
+final circuit) the set level spreads from -25.25 to -23.99 dBm (sigma
+0.34 dB, 1.3 dB with the first cut), the clear level from -27.53 to
+-26.06 dBm (sigma 0.41 dB, 2.1 dB before) and the set margin below Q2's 1.5 V
+level from 1.46 to 2.91 dB (mean 2.13 dB). No sample clears below -30 dBm.
+The 200 samples of `make detector-mismatch` were not run on this circuit.
 
 
 Design failures
