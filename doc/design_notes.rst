@@ -1483,6 +1483,10 @@ blocker` at each corner):
      - -0.68 dB
      - -0.72 dB
 
+- With the final fulnar_step (the larger detector, Cvb2 and the snubbers) the
+  sign-off run in CI reads +1.012 dB at fast_cold and +1.010 dB at fast_hot,
+  just over the limit, so blocker_gain stands in signoff/pending. Rb of
+  14 kohm is the next step.
 - Rb is 12 kohm (rppd, 0.5 by 23.3 um) and Rref 516 kohm (rppd, sixteen
   segments of 63.5 um). 14 kohm holds 0.11 dB more margin, but its 1181 um
   Rref does not fit in sixteen segments beside Cref, and a drawn try with
