@@ -6,7 +6,7 @@ BENCHES := function sparam noise twotone model step package blocker overload mod
 CELLS := fulnar_core fulnar_step coil
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout picture rules test pytest signoff typical corners crossings mismatch detector-mismatch sizing clean
+.PHONY: all netlist layout picture rules test pytest signoff typical corners crossings mismatch detector-mismatch detector-leads sizing clean
 .PHONY: rtl
 .PHONY: sweep psrr model-curve compression intermod
 
@@ -63,7 +63,10 @@ picture: $(LAYOUT)
 	klayout -zz -rd gds=$(LAYOUT) -rd png=doc/fulnar_core_layout.png -r layout/picture.py
 
 # TESTS AND SIGN-OFF
-test: tools pytest rules signoff
+# The unit tests and both sign-off runs go side by side, each printed whole when it ends, so that
+# the machine's cores stay busy through the last runs of the longest. -k lets every part finish.
+test: tools
+	$(MAKE) -k -j 4 --output-sync=target pytest rules signoff
 
 pytest: netlist
 	$(PYTHON) -m pytest -q
@@ -72,10 +75,13 @@ pytest: netlist
 rules: $(LAYOUT)
 	$(PYTHON) layout/rules.py $(LAYOUT) --top fulnar_core --strict
 
-signoff: netlist layout
-	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
-	  signoff run $$config || status=1; \
-	done; exit $$status
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(filter-out %.limits.toml,$(CONFIGS)))
+.PHONY: $(SIGNOFF_RUNS)
+
+signoff: $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%: netlist layout
+	signoff run signoff/$*.toml
 
 # BENCHES AT ONE CORNER
 # A missed row is marked in the table, and only a bench that cannot run fails the target
@@ -104,9 +110,14 @@ mismatch: netlist layout
 	signoff sim $(CONFIG) function --corner tt --samples 200 -j $(JOBS) --out build/mismatch/function | tee build/mismatch/function.txt
 
 # Outside CI: 200 fixed-seed mismatch samples of the detector bench at fast_cold
-detector-mismatch: netlist
+detector-mismatch: netlist layout
 	@mkdir -p build/mismatch
 	signoff sim $(CONFIG) detector --corner fast_cold --samples 200 -j $(JOBS) --out build/mismatch/detector | tee build/mismatch/detector.txt
+
+# Outside CI: the detector bench at fast_cold with the package's leads on every supply and ground
+detector-leads: netlist layout
+	@mkdir -p build/leads
+	signoff sim $(CONFIG) detector --corner fast_cold --samples 0 --at leads=1 --out build/leads/detector | tee build/leads/detector.txt
 
 # LINEARITY RECORDS
 # Outside CI: each input power is a run of its own, two at a time, and each corner a record in doc/data

@@ -14,6 +14,9 @@ iref vcc ibias pwl(0 0 400n 0 410n 100u)
 vsrc source 0 sin(0 20m 2.44e9 1510n)
 rsrc source rfin 50
 rload rfout 0 50
+* Breakpoints every 40 ps under the tone hold the step that the DFT needs, a tenth of a period.
+* Without them a circuit with little reactance under the tone lets the step control reach 1 ns.
+vtick tick 0 pwl(0 0 40p 0) td=1510n r=0
 
 * GAIN STEP AND LOGIC PINS
 * The steering rail and the logic supply come up with vcc, and reset is held until 200 ns as a
@@ -38,8 +41,8 @@ xdut rfin rfout vcc ibias 0 0 vcc_steer vdd_lv gain_lo clk rst_n hold_sel1 hold_
 .control
 set num_threads=1
 shell rm -f function.dat
-* Steps of at most 25 ps keep the tone at 16 points a period for the DFT
-tran 100p 1610n 0 25p uic
+* Steps of up to 1 ns through the power-up and the idle reads, and at most 40 ps under the tone
+tran 100p 1610n 0 1n uic
 set wr_singlescale
 set wr_vecnames
 

@@ -1164,17 +1164,20 @@ Runs outside CI
   4.78 dB in low gain and a Vce peak of 1.47 V. The level shifter alone, in a
   scratch deck with 3 pF and 0.3 pF on its outputs, switches in 4.1 to
   10.0 ns there.
-- Power-up with gain_lo open on the final circuit: `signoff sim
-  signoff/fulnar.toml function --corner tt --at request_ohm=1e12` (extracted
-  core) comes up in high gain, 18.19 dB, 9.00 mW, no overload trip.
-- The MOS sf crossing on the final circuit (`signoff sim benches/crossings.toml
-  modechange --corner mos_sf_cold`, slow NMOS, fast PMOS, vdd_lv 1.08 V, vcc
-  2.1 V, -40 C, fast HBTs and passives, extracted core): the mode change
-  settles in 0.06 us both ways, with 19.81 dB in high gain and 4.96 dB in low
-  gain. With the blocker Q2 peaks at 1.606 V, 6 mV over the 1.6 V limit that
-  the specification's corners meet (1.589 V at fast_cold). The crossing is
-  outside the sign-off corners, and we record it here as a miss to close when
-  fulnar_step is drawn.
+- Power-up with gain_lo open on the final circuit, Rb at 14 kohm: `signoff
+  sim signoff/fulnar.toml function --corner tt --at request_ohm=1e12`
+  (extracted core) comes up in high gain, 18.22 dB, 9.04 mW, no overload
+  trip, with the bias settled in 0.56 us.
+- The MOS sf crossing on the final circuit, Rb at 14 kohm (`signoff sim
+  benches/crossings.toml modechange --corner mos_sf_cold --at blocker=0`
+  and `blocker=1`, slow NMOS, fast PMOS, vdd_lv 1.08 V, vcc 2.1 V, -40 C,
+  fast HBTs and passives, extracted core): the mode change settles in
+  0.06 us both ways, with 19.84 dB in high gain and 4.99 dB in low gain.
+  With the blocker it settles in 0.05 us and Q2 peaks at 1.608 V, 8 mV over
+  the 1.6 V limit that the specification's corners meet (1.592 V at
+  fast_cold). The crossing is outside the sign-off corners. The miss stands
+  in signoff/pending, to close when fulnar_step is drawn. With Rb at
+  12 kohm it read 1.606 V.
 - The records below are of the first cut.
 - Power-up with gain_lo open: the function deck with gain_lo's drive removed,
   at tt with the detector's first cut, comes up in high gain (18.23 dB, 8.72 mW, no overload trip). The
@@ -1484,26 +1487,33 @@ blocker` at each corner):
      - -0.72 dB
 
 - With the final fulnar_step (the larger detector, Cvb2 and the snubbers) the
-  sign-off run in CI reads +1.012 dB at fast_cold and +1.010 dB at fast_hot,
-  just over the limit, so blocker_gain stands in signoff/pending. Rb of
-  14 kohm is the next step.
-- Rb is 12 kohm (rppd, 0.5 by 23.3 um) and Rref 516 kohm (rppd, sixteen
-  segments of 63.5 um). 14 kohm holds 0.11 dB more margin, but its 1181 um
-  Rref does not fit in sixteen segments beside Cref, and a drawn try with
-  longer segments extracted each one 0.8 um short.
+  sign-off run in CI read +1.012 dB at fast_cold and +1.010 dB at fast_hot
+  with Rb at 12 kohm, just over the limit (see Design failures).
+- Rb is 14 kohm (rppd, 0.5 by 27.0 um) and Rref 600 kohm (rppd, sixteen
+  segments of 73.9 um, 1182 um in all, from the mirror's formula). The
+  core grows 4.9 um downwards for them, to 71822 um2. An earlier drawn
+  try with longer segments extracted each one 0.8 um short; the 73.9 um
+  segments extract at their drawn length (LVS netlist of
+  `signoff run signoff/fulnar_core.toml`).
+- Blocker bench with Rb at 14 kohm on the final circuit (`signoff sim
+  signoff/fulnar.toml blocker --corner C`, extracted core): +0.886 dB at
+  fast_cold, +0.819 dB at fast_hot and -0.556 dB at slow_hot. tt and slow_cold
+  are in the sign-off run's table.
 - Cc, 0.15 pF across Rref, diode-connects Qref at the loop's crossing. With Rb
   at 12 kohm and no Cc the mirror loop keeps 47 degrees at fast_cold on the
-  schematic core. With Cc it keeps 99 to 106 degrees at every corner on the
-  extracted core (loop bench). This closes the ringing recorded under Mirror
+  schematic core. With Cc it kept 99 to 106 degrees at every corner on the
+  extracted core with Rb at 12 kohm, and 98.5 degrees at fast_cold with Rb at
+  14 kohm (loop bench). This closes the ringing recorded under Mirror
   loop rang at power-up. 0.3 pF settled in 0.83 us at slow_cold on the
   schematic core, 0.15 pF in 0.57 us.
 - Bias settling after the reference: 0.43 to 0.60 us on the extracted core
-  (function bench, worst at slow_cold).
+  with Rb at 12 kohm (function bench, worst at slow_cold). With 14 kohm it is
+  0.56 us at tt and 0.67 us at slow_cold.
 - Ic1 / Iref over 200 fixed-seed samples at tt (`make mismatch`, extracted
   core): mean 40.19, sigma 1.80 percent, 38.46 to 41.98. It was 4.0 percent
   with Rb at 2.6 kohm.
-- The Rb feed's term is 3.7 percent of F - 1 at tt (model bench), against 15
-  percent at 2.6 kohm. High-gain NF at tt fell from 1.400 to 1.244 dB (noise
+- The Rb feed's term is 3.2 percent of F - 1 at tt with Rb at 14 kohm (model
+  bench), 3.7 percent at 12 kohm and 15 percent at 2.6 kohm. High-gain NF at tt fell from 1.400 to 1.244 dB (noise
   bench), before the larger detector.
 
 A quiet switch-over
@@ -1544,6 +1554,10 @@ The detector
   after each change of mode.
 - The detector bench runs on Gear integration, since the trapezoidal rule
   stopped in two of twenty mismatch samples at fast_cold.
+- Its tone rises at 0.15 dB/ns from -28 to -11 dBm and falls at that rate from
+  -18 to -30 dBm, which holds the set, clear and 1.5 V levels at every corner
+  (-27.5 to -13.1 dBm in the sign-off run with the 440 ns ramp). It crosses
+  the rest at 1 dB/ns.
 
 Figures
 ~~~~~~~
@@ -1849,6 +1863,32 @@ Stiffer feed raised the mode-change peak
    at the instant S_on closes. Cvb2 brought it to 1.589 V, but vb2's 25 pF
    then left mid moving 6 mV between the function bench's off reads at
    slow_cold, and the post refused the run. The off reads moved 100 ns later.
+
+Blocker gain over its limit with the final fulnar_step
+   With Rb at 12 kohm the sign-off run read the wanted tone's gain change
+   under the blocker at +1.012 dB at fast_cold and +1.010 dB at fast_hot,
+   against 0.85 and 0.77 dB in the sweep before the larger detector, Cvb2 and
+   the snubbers went in. The detector's 1.9 pF from mid and the charge that
+   Cvb2 takes at each step add to the rectified shift of Q1's current. We took
+   Rb to 14 kohm, the sweep's next step, and redrew Rref as sixteen 73.9 um
+   segments. The worst is now +0.886 dB at fast_cold.
+
+Sign-off run over its time
+   The clean-clone CI run took 3101 s, against 30 minutes. Three benches held
+   most of it. The function bench stepped at 25 ps through 1.5 us of
+   power-up with no tone, the detector bench ramped over 440 ns on Gear, and
+   its twenty-five runs came last, so that the run's tail used few cores. The
+   function bench now steps up to 1 ns and leaves the step to the
+   integrator's error control under the tone (about 10 ps). In a scratch run at tt
+   every figure but the logic supply's idle current, 0.08 percent off, came
+   out as with 25 ps steps. The detector's ramp keeps 0.15 dB/ns only
+   from -28 to -11 dBm and back from -18 to -30 dBm and crosses the rest at
+   1 dB/ns, in 240 ns. A 300 ns draft of that ramp read its three levels within
+   0.05 dB of the 440 ns run at fast_cold, in 149 s in place of 275 s
+   (scratch runs, Rb at 12 kohm). make test runs the unit tests and both sign-off
+   configurations side by side. A looser reltol stopped the detector run at
+   its peak, and the overload bench with 1 ns steps after the blocker took as
+   long, so neither was kept.
 
 Detector run stopped in two samples
    On the extracted core two of twenty detector samples at fast_cold stopped

@@ -311,8 +311,9 @@ Findings
      - A -10 dBm blocker raises Q1's mean current 2.9 times and the wanted
        gain up to 1.93 dB in low gain.
      - high
-     - Rb of 12 kohm from a blocker sweep on the extracted core, Rref of
-       516 kohm and 0.15 pF across Rref, drawn.
+     - Rb of 14 kohm from a blocker sweep on the extracted core, Rref of
+       600 kohm and 0.15 pF across Rref, drawn. 12 kohm held the sweep but
+       read 1.01 dB with the final fulnar_step.
      - blocker bench, row blocker_gain; loop bench, row mirror_loop_margin;
        function bench, row bias_settle
    * - 34

@@ -237,11 +237,11 @@ rect metal2 98.5 10.1 100 $y2
 stack 98.6 10.1 99.9 10.9 1 2
 
 # BIAS
-# Rref (1016 um) in sixteen equal segments beside Rb, all 0.5 um wide and upright, so that the two track
+# Rref (1182 um) in sixteen equal segments beside Rb, all 0.5 um wide and upright, so that the two track
 set top -20.0
-set length [expr {1016.0 / 16}]
+set length [expr {1182.4 / 16}]
 lassign [meander rppd Rref 5 [expr {$top - $length - 0.86}] 0.5 $length 16 2.0] y1 y2
-lassign [resistor rppd Rb 39 [expr {$top - 23.3 - 0.86}] 0.5 23.3] x1 rb_bottom x2 y2
+lassign [resistor rppd Rb 39 [expr {$top - 27.0 - 0.86}] 0.5 27.0] x1 rb_bottom x2 y2
 lassign [resistor rsil Rqe 0 [expr {$top - 5.2 - 0.7}] 2 5.2] x1 rqe_bottom x2 y2
 
 # ibias: Metal2 down the left side, then a Metal3 bus over the resistor tops to the left edge

@@ -90,14 +90,14 @@ C {devices/lab_pin.sym} 980 -400 0 0 {name=l62 lab=refb}
 C {devices/lab_pin.sym} 1020 -370 0 1 {name=l63 lab=refe}
 C {devices/lab_pin.sym} 1020 -400 0 1 {name=l64 lab=vss}
 T {RESISTORS} -40 -920 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=Rb w=0.5e-6 l=23.3e-6 model=rppd body=vss spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=Rb w=0.5e-6 l=27.0e-6 model=rppd body=vss spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 0 -830 0 0 {name=l65 lab=ibias}
 C {devices/lab_pin.sym} 0 -770 0 0 {name=l66 lab=base}
-T {12 k from a sweep of the blocker bench at every corner on the extracted core. It holds Q1's mean current, and with it the wanted gain, when a blocker rectifies in Q1} 20 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -800 0 0 {name=Rref w=0.5e-6 l=1016e-6 model=rppd body=vss spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+T {14 k from a sweep of the blocker bench at every corner on the extracted core. It holds Q1's mean current, and with it the wanted gain, when a blocker rectifies in Q1} 20 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 -800 0 0 {name=Rref w=0.5e-6 l=1182e-6 model=rppd body=vss spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 300 -830 0 0 {name=l67 lab=ibias}
 C {devices/lab_pin.sym} 300 -770 0 0 {name=l68 lab=refb}
-T {516 k = N Rb + (N+1) (1 + Rb / r_pi1) Vt / Iref, so Ic1 = 40 Iref at tt. The Rb / r_pi1 factor is the feedback of Rb on Q1 base current} 320 -760 0 0 0.2 0.2 {}
+T {600 k = N Rb + (N+1) (1 + Rb / r_pi1) Vt / Iref, so Ic1 = 40 Iref at tt. The Rb / r_pi1 factor is the feedback of Rb on Q1 base current} 320 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 600 -800 0 0 {name=Rqe w=2e-6 l=5.2e-6 model=rsil body=vss spiceprefix=X b=0 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 600 -830 0 0 {name=l69 lab=refe}
 C {devices/lab_pin.sym} 600 -770 0 0 {name=l70 lab=vss}
@@ -167,7 +167,7 @@ T {9.6 p supply decoupling at the Lc and Rsh return} 1520 -1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 -1200 0 0 {name=Cc model=cap_cmim w=10e-6 l=10e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1800 -1230 0 0 {name=l91 lab=ibias}
 C {devices/lab_pin.sym} 1800 -1170 0 0 {name=l92 lab=refb}
-T {0.15 p across Rref diode-connects Qref at the mirror loop's crossing. Without it the 516 k leaves 47 degrees at fast_cold} 1820 -1160 0 0 0.2 0.2 {}
+T {0.15 p across Rref diode-connects Qref at the mirror loop's crossing. Without it Rb at 12 k with its 516 k Rref left 47 degrees at fast_cold} 1820 -1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 -1200 0 0 {name=Csn model=cap_cmim w=10e-6 l=10e-6 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 2100 -1230 0 0 {name=l95 lab=snub}
 C {devices/lab_pin.sym} 2100 -1170 0 0 {name=l96 lab=rfout}

@@ -31,7 +31,7 @@ ibias ─────┬──────────────────�
                              Qref emitter ── Rqe (rsil) ── vss
 ```
 
-The transistors, resistors and capacitors of the amplifier form the core (xschem/fulnar_core.sch, drawn by layout/fulnar_core.tcl). Rb (12 kohm) and Rref (516 kohm) with Cc across Rref form a stiff bias feed, and a snubber (Rsn, Csn) from rfout to vss damps the output above 20 GHz. The gain step, its base switches and Cvb2 beside them, the supply damping (40 pF behind 2 ohm), a snubber on vcc_steer, a tie of 10 ohm behind 2 pF between the two grounds, the level shifter and the overload detector form fulnar_step (xschem/fulnar_step.sch), simulated as its schematic with estimated wire loads until it is drawn. The controller is rtl/fulnar_ctrl.sv. The three coils are lumped models with a Q of 10 at 2.44 GHz (xschem/coil.sch) and sit outside the core, in spice/fulnar.spice, which also holds fulnar_ac, the same amplifier without its controller for small-signal decks, since d_cosim does not evaluate in op, ac, sp or noise.
+The transistors, resistors and capacitors of the amplifier form the core (xschem/fulnar_core.sch, drawn by layout/fulnar_core.tcl). Rb (14 kohm) and Rref (600 kohm) with Cc across Rref form a stiff bias feed, and a snubber (Rsn, Csn) from rfout to vss damps the output above 20 GHz. The gain step, its base switches and Cvb2 beside them, the supply damping (40 pF behind 2 ohm), a snubber on vcc_steer, a tie of 10 ohm behind 2 pF between the two grounds, the level shifter and the overload detector form fulnar_step (xschem/fulnar_step.sch), simulated as its schematic with estimated wire loads until it is drawn. The controller is rtl/fulnar_ctrl.sv. The three coils are lumped models with a Q of 10 at 2.44 GHz (xschem/coil.sch) and sit outside the core, in spice/fulnar.spice, which also holds fulnar_ac, the same amplifier without its controller for small-signal decks, since d_cosim does not evaluate in op, ac, sp or noise.
 
 ## Ports
 
@@ -131,7 +131,7 @@ make typical
 make test
 ```
 
-`make typical` runs every bench at the typical corner and prints its figures. `make test` runs the project's own pytest tests, the layout rule script on the drawn core, then `signoff run` on each configuration in signoff/.
+`make typical` runs every bench at the typical corner and prints its figures. `make test` runs the project's own pytest tests, the layout rule script on the drawn core and `signoff run` on each configuration in signoff/, side by side, and prints each one's output whole when it ends. It fails if any of them fails.
 
 Outside CI:
 
@@ -141,6 +141,8 @@ Outside CI:
 | `make corners` | every bench at the other four corners |
 | `make crossings` | every bench at six crossings of process, passives, supply and temperature (benches/crossings.toml) |
 | `make mismatch` | the function bench at tt with 200 fixed-seed mismatch samples |
+| `make detector-mismatch` | the detector bench at fast_cold with 200 fixed-seed mismatch samples |
+| `make detector-leads` | the detector bench at fast_cold with the package's leads on every supply and ground |
 | `make picture` | doc/fulnar_core_layout.png from the built GDS |
 | `make sweep` | S-parameters, K and NF from 1 to 4 GHz at tt, slow_hot and fast_cold, into doc/data/sweep_CORNER.csv (benches/smallsignal.toml) |
 | `make psrr` | supply ripple to rfout from 1 MHz to 10 GHz at every corner, vcc through 1 ohm, into doc/data/psrr_CORNER.csv |
