@@ -2,11 +2,11 @@
 .include $ROOT/spice/fulnar.spice
 
 * TONE
-* 2.44 GHz, ramped at 0.15 dB/ns from -28 to -11 dBm and back from -18 to -30 dBm, where the set,
+* 2.44 GHz, ramped at 0.15 dB/ns from -27 to -11 dBm and back from -21.5 to -30 dBm, where the set,
 * clear and Q2 levels lie at every corner. At that rate the detector's few ns of delay read its set
 * level high and its clear level low, both against its rows. The tone crosses the rest of its span
-* at 1 dB/ns, since the high levels take most of the run's steps.
-vlevel level 0 pwl(0 -34 20n -34 26n -28 139.3n -11 146.3n -18 226.3n -30 230.3n -34 240n -34)
+* at about 1 dB/ns, since the high levels take most of the run's steps.
+vlevel level 0 pwl(0 -34 20n -34 26n -27 132.67n -11 143.17n -21.5 199.83n -30 203.83n -34 210n -34)
 bsource source 0 v=2*sqrt(2*50*1e-3)*pow(10,v(level)/20)*sin(2*pi*2.44e9*time)
 rsrc source rfin 50
 
@@ -41,7 +41,7 @@ shell rm -f detector.dat
 * Gear integration, since the trapezoidal rule stopped on a timestep too small in Q1 in two of
 * twenty mismatch samples at fast_cold. Nominal levels move by 0.05 dB
 option method=gear
-tran 10p 240n 0 25p
+tran 10p 210n 0 25p
 let source = v(source)
 let flag = v(flag)
 let vdd_lv = v(vdd_lv)

@@ -45,6 +45,9 @@ shell rm -f function.dat
 tran 100p 1610n 0 1n uic
 set wr_singlescale
 set wr_vecnames
+* Seventeen digits, since two points around a breakpoint can lie closer than the default nine
+* digits tell apart, and the DFT refuses a repeated time
+set numdgt=16
 
 * WAVEFORMS
 let supply = -i(vcc)

@@ -43,7 +43,7 @@ shell rm -f modechange.dat
 
 * The gain only has to be followed to within 1 dB here, so a looser tolerance saves most of the steps
 option reltol=1e-3
-tran 10p 800n 0 20p
+tran 10p 800n 0 40p
 
 * COLLECTOR-EMITTER VOLTAGE OF EVERY HBT
 let vce_q1 = v(xdut.mid) - v(xdut.emit)

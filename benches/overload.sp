@@ -39,7 +39,7 @@ shell rm -f overload.dat
 
 * The gain only has to be followed to within 1 dB here, so a looser tolerance saves most of the steps
 option reltol=1e-3
-tran 10p 1800n 0 100p
+tran 10p 1800n 0 200p
 
 * COLLECTOR-EMITTER VOLTAGE OF EVERY HBT
 let vce_q1 = v(xdut.mid) - v(xdut.emit)

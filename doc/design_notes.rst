@@ -523,7 +523,12 @@ Mismatch
 --------
 
 ``make mismatch`` runs the function bench at tt with 200 fixed-seed mismatch
-samples (extracted core, outside CI).
+samples (extracted core, outside CI). The run below is of the final core, Rb
+at 14 kohm, with the detector before Roffset and selft=0, neither of which
+touches the core. Sample 163 stopped in the post on a repeated time at a
+breakpoint, printed with nine digits. The function bench now prints
+seventeen, and that sample rerun from its own deck with the change is
+counted.
 
 .. list-table::
    :header-rows: 1
@@ -534,31 +539,36 @@ samples (extracted core, outside CI).
      - least
      - greatest
    * - Ic1 / Iref
-     - 40.24
-     - 1.60
-     - 36.68
-     - 44.61
+     - 40.37
+     - 0.65
+     - 38.52
+     - 42.72
    * - gain (dB)
-     - 18.28
-     - 0.18
-     - 17.87
-     - 18.84
+     - 18.25
+     - 0.14
+     - 17.88
+     - 18.64
    * - supply power (mW)
-     - 8.66
-     - 0.32
-     - 7.95
+     - 9.04
+     - 0.13
+     - 8.67
      - 9.53
    * - highest DC Vce (V)
-     - 1.083
+     - 1.091
      - 0.003
-     - 1.074
-     - 1.090
+     - 1.085
+     - 1.102
+   * - bias settling (us)
+     - 0.560
+     - 0.002
+     - 0.553
+     - 0.565
 
-The sigma of Ic1 / Iref is 4.0 percent, below the plan's 6.5 percent. Rb
+The sigma of Ic1 / Iref is 1.6 percent, below the plan's 6.5 percent. Rb
 degenerates Q1's bias against Vbe mismatch by 1 + Rb / r_pi1, so the sigma
-was 2.2 percent with the 10 kohm Rb (make mismatch on the schematic before the
-layout) and rose with the smaller Rb. The highest sample, 9.53 mW, leaves
-2.5 mW to the power limit.
+was 4.0 percent with Rb at 2.6 kohm, 2.2 percent at 10 kohm (schematic) and
+1.8 percent at 12 kohm. The highest sample, 9.53 mW, leaves 2.5 mW to the
+power limit. No sample trips the overload protection.
 
 Power-up
 --------
@@ -1164,20 +1174,19 @@ Runs outside CI
   4.78 dB in low gain and a Vce peak of 1.47 V. The level shifter alone, in a
   scratch deck with 3 pF and 0.3 pF on its outputs, switches in 4.1 to
   10.0 ns there.
-- Power-up with gain_lo open on the final circuit, Rb at 14 kohm: `signoff
-  sim signoff/fulnar.toml function --corner tt --at request_ohm=1e12`
-  (extracted core) comes up in high gain, 18.22 dB, 9.04 mW, no overload
-  trip, with the bias settled in 0.56 us.
-- The MOS sf crossing on the final circuit, Rb at 14 kohm (`signoff sim
+- Power-up with gain_lo open on the final circuit (Rb at 14 kohm, Roffset in
+  the detector): `signoff sim signoff/fulnar.toml function --corner tt --at
+  request_ohm=1e12` (extracted core) comes up in high gain, 18.22 dB,
+  9.04 mW, no overload trip, with the bias settled in 0.56 us.
+- The MOS sf crossing on the final circuit (`signoff sim
   benches/crossings.toml modechange --corner mos_sf_cold --at blocker=0`
   and `blocker=1`, slow NMOS, fast PMOS, vdd_lv 1.08 V, vcc 2.1 V, -40 C,
   fast HBTs and passives, extracted core): the mode change settles in
-  0.06 us both ways, with 19.84 dB in high gain and 4.99 dB in low gain.
-  With the blocker it settles in 0.05 us and Q2 peaks at 1.608 V, 8 mV over
-  the 1.6 V limit that the specification's corners meet (1.592 V at
-  fast_cold). The crossing is outside the sign-off corners. The miss stands
-  in signoff/pending, to close when fulnar_step is drawn. With Rb at
-  12 kohm it read 1.606 V.
+  0.06 us both ways, with 19.81 dB in high gain and 4.97 dB in low gain and
+  a Vce peak of 1.265 V. With the blocker it settles in 0.05 us and Q2
+  peaks at 1.587 V. The same run read 1.608 V with Rb at 14 kohm before
+  Roffset, the detector's selft=0 and the 40 ps tmax, and 1.606 V with Rb at
+  12 kohm. The crossing is outside the sign-off corners.
 - The records below are of the first cut.
 - Power-up with gain_lo open: the function deck with gain_lo's drive removed,
   at tt with the detector's first cut, comes up in high gain (18.23 dB, 8.72 mW, no overload trip). The
@@ -1445,8 +1454,9 @@ Two grounds
     to 1.60 or more at every corner and costs about 0.01 dB of S21.
 
 - A planted fault puts Cb2's bottom plate on vss in the schematic and the
-  layout alike. vss_rf_stability catches it (K -93.5 at fast_cold). Since
-  Cvb2 went in, ground_stability no longer does (K 1.11 at fast_cold), which
+  layout alike. vss_rf_stability catches it (K -94.5 at fast_cold with Rb at
+  14 kohm). Since Cvb2 went in, ground_stability no longer does (K 1.08 at
+  fast_cold), which
   stands in signoff/pending. The design is not weakened to catch it.
 
 A stiff bias feed
@@ -1510,8 +1520,8 @@ blocker` at each corner):
   with Rb at 12 kohm (function bench, worst at slow_cold). With 14 kohm it is
   0.56 us at tt and 0.67 us at slow_cold.
 - Ic1 / Iref over 200 fixed-seed samples at tt (`make mismatch`, extracted
-  core): mean 40.19, sigma 1.80 percent, 38.46 to 41.98. It was 4.0 percent
-  with Rb at 2.6 kohm.
+  core, Rb at 14 kohm): mean 40.37, sigma 1.6 percent, 38.52 to 42.72. It
+  was 1.8 percent at 12 kohm and 4.0 percent at 2.6 kohm (Mismatch).
 - The Rb feed's term is 3.2 percent of F - 1 at tt with Rb at 14 kohm (model
   bench), 3.7 percent at 12 kohm and 15 percent at 2.6 kohm. High-gain NF at tt fell from 1.400 to 1.244 dB (noise
   bench), before the larger detector.
@@ -1530,7 +1540,7 @@ A quiet switch-over
 - The set path from lo to S_on takes 0.8 ns at fast_cold (1.3 ns before),
   with S_on's drivers 2 to 2.5 times larger.
 - Q2d's current in high gain, read on vcc_steer by the function bench
-  (steer_idle_ua), is 1.6 to 4.3 uA over 200 samples at tt.
+  (steer_idle_ua), is 1.6 to 3.7 uA over 200 samples at tt (Rb at 14 kohm).
 - The function bench reads its ibias-off state at 350 and 400 ns, 100 ns later
   than before, since vb2's 25 pF and mid's rise take that long at slow_cold.
 
@@ -1550,57 +1560,57 @@ The detector
 - A self-biased inverter with 100 kohm feedback holds the compare node near its
   threshold, so the mirrors see the same voltages in both states and the clear
   comes at the current balance.
+- Roffset, 265 kohm from compare to vss, sinks about 4 uA there, so that the
+  comparison resolves to no trip when both groups' currents collapse, as at
+  the detector's start and at Q1's (see Design failures). Mnclear is
+  6 percent narrower to keep the clear ratio.
+- The detector's 72 HBTs run with selft=0. Each carries about 1.5 uA at
+  1.2 V, under 4 uW at the set level, which the model's 11.4 K/mW for Nx=1
+  turns into 0.05 K at most. It takes about a tenth off each transient run
+  (172 s against 193 s for the detector bench at fast_cold, run side by side,
+  levels within 0.011 dB).
 - Two RC-delayed copies of the mode hold the compare node low for about 10 ns
   after each change of mode.
 - The detector bench runs on Gear integration, since the trapezoidal rule
   stopped in two of twenty mismatch samples at fast_cold.
-- Its tone rises at 0.15 dB/ns from -28 to -11 dBm and falls at that rate from
-  -18 to -30 dBm, which holds the set, clear and 1.5 V levels at every corner
-  (-27.5 to -13.1 dBm in the sign-off run with the 440 ns ramp). It crosses
-  the rest at 1 dB/ns.
+- Its tone rises at 0.15 dB/ns from -27 to -11 dBm and falls at that rate from
+  -21.5 to -30 dBm, which holds the set, clear and 1.5 V levels at every corner
+  (set -25.3 to -20.3 dBm, clear -27.5 to -23.0 dBm, 1.5 V from -22.5 to
+  -13.0 dBm in the clean-clone sign-off run before Roffset). It crosses the
+  rest at about 1 dB/ns, in 210 ns in all.
 
 Figures
 ~~~~~~~
 
-Single bench runs, `signoff sim signoff/fulnar.toml BENCH --corner C
---samples 0`, extracted core, fulnar_step as its schematic, on the final
-circuit unless marked. Every row at every corner is in the README's table.
+Every row at every corner is in the README's table, from the clean-clone
+sign-off run (extracted core, fulnar_step as its schematic). The detector's
+spread and its levels with the package's leads come from runs outside it, on
+the final circuit:
 
-.. list-table::
-   :header-rows: 1
+- Over 200 fixed-seed mismatch samples at fast_cold (`make
+  detector-mismatch`, extracted core) the detector holds both rows in every
+  sample. The table gives mean, sigma and range in dBm, the margin in dB.
 
-   * - figure
-     - fast_cold
-     - slow_cold
-   * - overload bench, Vce peak (V)
-     - 1.521
-     - 1.478 (before Cvb2)
-   * - overload bench, release error (clocks)
-     - -0.05
-     - +0.03 (before Cvb2)
-   * - mode-change bench with the blocker, Vce peak (V)
-     - 1.589
-     -
-   * - detector set margin (dB)
-     - 2.18 (before Cvb2)
-     - 5.35 (before Cvb2)
-   * - detector clear level (dBm)
-     - -26.79 (before Cvb2)
-     - -27.44 (before Cvb2)
-   * - package, least K with both ground leads
-     - 1.60
-     - 2.20
-   * - bias settling (us)
-     - 0.49
-     - 0.60
+  ============================  ========  ======  ===================
+  figure                        mean      sigma   range
+  ============================  ========  ======  ===================
+  set level                     -24.52    0.45    -25.80 to -23.33
+  clear level                   -26.71    0.50    -28.02 to -25.38
+  Q2 at 1.5 V                   -22.54    0.15    -22.91 to -22.17
+  set margin                    1.98      0.50    0.42 to 3.63
+  ============================  ========  ======  ===================
 
-In 20 fixed-seed mismatch samples at fast_cold (`signoff sim
-signoff/fulnar.toml detector --corner fast_cold --samples 20`, extracted core,
-final circuit) the set level spreads from -25.25 to -23.99 dBm (sigma
-0.34 dB, 1.3 dB with the first cut), the clear level from -27.53 to
--26.06 dBm (sigma 0.41 dB, 2.1 dB before) and the set margin below Q2's 1.5 V
-level from 1.46 to 2.91 dB (mean 2.13 dB). No sample clears below -30 dBm.
-The 200 samples of `make detector-mismatch` were not run on this circuit.
+  No clear level falls below -30 dBm (lowest -28.02 dBm, 1.98 dB inside)
+  and no set margin below 0 dB (least 0.42 dB, sample 85). The hysteresis
+  stays between 1.96 and 2.47 dB. The sign-off run's 20 samples are the
+  first 20 of these seeds.
+
+- With the package's leads (`make detector-leads`: 1.5 nH on vcc, 1 nH on
+  vcc_steer, 0.3 nH on vss and 0.1 nH on vss_rf, fast_cold, extracted core)
+  the set level is -23.04 dBm, the clear level -25.33 dBm and Q2 reaches
+  1.5 V at -20.94 dBm, a set margin of 2.10 dB. The leads raise all three
+  levels by 1.3 to 1.5 dB together (-24.45, -26.62 and -22.48 dBm without
+  them, a scratch run of the same circuit).
 
 
 Design failures
@@ -1877,18 +1887,74 @@ Sign-off run over its time
    The clean-clone CI run took 3101 s, against 30 minutes. Three benches held
    most of it. The function bench stepped at 25 ps through 1.5 us of
    power-up with no tone, the detector bench ramped over 440 ns on Gear, and
-   its twenty-five runs came last, so that the run's tail used few cores. The
-   function bench now steps up to 1 ns and leaves the step to the
-   integrator's error control under the tone (about 10 ps). In a scratch run at tt
-   every figure but the logic supply's idle current, 0.08 percent off, came
-   out as with 25 ps steps. The detector's ramp keeps 0.15 dB/ns only
-   from -28 to -11 dBm and back from -18 to -30 dBm and crosses the rest at
-   1 dB/ns, in 240 ns. A 300 ns draft of that ramp read its three levels within
-   0.05 dB of the 440 ns run at fast_cold, in 149 s in place of 275 s
-   (scratch runs, Rb at 12 kohm). make test runs the unit tests and both sign-off
-   configurations side by side. A looser reltol stopped the detector run at
-   its peak, and the overload bench with 1 ns steps after the blocker took as
-   long, so neither was kept.
+   its twenty-five runs came last, so that the run's tail used few cores.
+
+   - The function bench now steps up to 1 ns, and at most 40 ps under the
+     tone. At first it left the step under the tone to the integrator's
+     error control (about 10 ps on the amplifier), but on the stand-in of
+     the unit tests, which has little reactance there, the step reached 1 ns
+     and the post refused the DFT. A source of breakpoints every 40 ps from
+     the tone's start now holds the step. In scratch runs at tt every figure
+     but the logic supply's idle current, 0.08 percent off, came out as with
+     25 ps steps.
+   - The detector's ramp keeps 0.15 dB/ns only where its levels lie and
+     crosses the rest at about 1 dB/ns, first in 240 ns and now in 210 ns.
+   - make test runs the unit tests and both sign-off configurations side by
+     side.
+
+   The next clean-clone run took 2256 s. The fulnar rows took 1978 s on the
+   machine's eight cores and its faults 270 s, since each fault reruns its
+   row's corners one after another and two of them rerun the package bench.
+   Under a -10 dBm blocker every transient steps at about 6 ps at reltol
+   1e-3, whatever its tmax: the mode-change run with the blocker takes 430 to
+   540 s a corner, the overload run 260 to 310 s and the blocker run 160 to
+   215 s. The low-gain two-tone run steps at about 2 ps under reltol 1e-5 (380
+   to 540 s), and the detector's 25 runs took 4500 CPU seconds. We then took:
+
+   - selft=0 on the detector's 72 HBTs, about a tenth off every transient run
+     (The detector).
+   - The detector's ramp down to 210 ns, 11 percent fewer points.
+   - tmax of 200 ps in the overload bench and 40 ps in the mode-change bench,
+     9 and 22 percent fewer points where tmax binds. At fast_cold the
+     overload run read the same Vce peak and a release 0.009 clocks off, and
+     the mode-change run's peak with the blocker moved by 1.1 mV (scratch
+     runs, with selft=0).
+
+   Tried and dropped: KLU, with which the detector run was still going at
+   235 s against 185 s without it (stopped there); reltol
+   1e-4 in the low-gain two-tone run and 1e-3 in the detector run, which both
+   stopped on a timestep too small; 5 ps steps in the two-tone run, which
+   moved the high-gain IIP3 by 0.05 dB and cut the low-gain run's points by
+   only 2 percent; and the trapezoidal rule in the detector run, 12 percent
+   faster but the cause of the two stopped samples below.
+
+Overload flag at power-up
+   The first clean-clone sign-off run with Rb at 14 kohm read one overload
+   trip and 4.93 dB of gain at fast_cold in the function bench. The flag rose
+   at 545 ns, as Q1's bias started, and with no clock the hold never ran out.
+   The reference's 10 ns step takes ibias to 1.13 V before Qref catches it,
+   Ic1 overshoots to 29 mA for about 50 ns (4.1 mA settled), mid falls by
+   220 mV, and the detector's bias node sags by 78 mV as its MIMs follow mid.
+   Both groups' currents collapse, and the comparator's 100 kohm feedback then
+   holds compare at its threshold, where the flag chatters. The detector's
+   own start after vcc does the same, hidden by the bench's reset. Three
+   tries in scratch function runs (extracted core):
+
+   - Cbias at 5 pF removed the trip at fast_cold, but the flag at the
+     detector's own start then lasted until 520 ns at slow_cold, past the
+     reset's release.
+   - Cbias at 10 pF tripped at 426 ns at fast_cold.
+   - Reset held until 1 us after the reference kept the hold clear, but the
+     flag still reached lo and overload, which take it without the clock.
+
+   The fix is Roffset, 265 kohm (rhigh) from compare to vss. It sinks about
+   4 uA at the threshold, so a collapsed comparison resolves to no trip, and
+   Mnclear is 6 percent narrower to keep the clear at 1.375 times the
+   replica's current. With it the function bench reads no trip at tt,
+   slow_cold and fast_cold, and the detector bench at fast_cold reads its set
+   level 0.04 dB higher and its set margin 1.96 dB, against 2.00 dB without
+   it (both with the detector's selft=0 and 210 ns ramp below). Cbias stays 1 pF. Ic1's
+   overshoot at the reference's step remains, and no row reads it.
 
 Detector run stopped in two samples
    On the extracted core two of twenty detector samples at fast_cold stopped
@@ -1943,9 +2009,10 @@ Not run yet
 - Mismatch of the core's own mirror row (signoff/fulnar_core.toml), which runs
   at the five corners without samples.
 - The gain step's rows with mismatch, except the function bench's twenty
-  samples at tt, its 200 of `make mismatch` and the detector bench's twenty at
-  fast_cold. The 200 detector samples of `make detector-mismatch` and the
-  detector bench with the package's leads were not run on this circuit.
+  samples at tt, its 200 of `make mismatch`, and the detector bench's twenty
+  at fast_cold and 200 of `make detector-mismatch`.
+- The detector bench with the package's leads at corners other than
+  fast_cold.
 - The gain step at the crossings other than mos_sf_cold.
 - The detector bench at slow_cold, slow_hot and fast_hot outside the sign-off
   run.
