@@ -1928,6 +1928,16 @@ Sign-off run over its time
    only 2 percent; and the trapezoidal rule in the detector run, 12 percent
    faster but the cause of the two stopped samples below.
 
+   The next clean-clone run took 1831 s, 31 s over. Its fulnar rows took
+   1626 s, against 1584 s had their 12673 CPU seconds kept all eight cores
+   busy, and its faults 195 s after them. The two faults that move Cb2's
+   plate reran all 56 cases of the package deck at each corner, two corners
+   at a time. The deck now takes its three sets of cases (the supply leads,
+   the 0.3 nH vss lead and the 0.1 nH vss_rf lead) as three runs chosen by
+   ground_case, so that each fault reruns only the 16 or 28 cases its row
+   reads. At fast_cold the three runs read every package figure as the one
+   run did, within 0.0001 dB (scratch `signoff sim` of the package bench).
+
 Overload flag at power-up
    The first clean-clone sign-off run with Rb at 14 kohm read one overload
    trip and 4.93 dB of gain at fast_cold in the function bench. The flag rose

@@ -13,6 +13,8 @@ VSS_RF_LEAD = 0.1e-9
 SUPPLY_LEADS = (0.3e-9, 0.44e-9, 0.5e-9, 0.7e-9, 1e-9, 1.5e-9)
 STEER_LEAD = 1e-9
 MODES = ("high", "low")
+# In the order of the deck's ground_case
+CASE_SETS = ("package", "ground", "vss_rf")
 
 
 class MeasureError(Exception):
@@ -47,13 +49,21 @@ def read_cases(path):
         if key in cases:
             raise MeasureError(f"{path}:{line_number}: case {key} stands twice")
         cases[key] = {"s21_db": s21, "s11_db": s11, "k_min": k, "delta_max": delta}
-    missing = [key for key in expected_cases() if key not in cases]
-    if missing:
-        raise MeasureError(f"{path}: {len(missing)} cases missing, the first {missing[0]}")
-    extra = [key for key in cases if key not in expected_cases()]
-    if extra:
-        raise MeasureError(f"{path}: case {extra[0]} is not one of the deck's")
     return cases
+
+
+def case_set_of(cases, path="package.txt"):
+    """The one set of the deck's whose cases the run holds, all of them and no other."""
+    for case_set in CASE_SETS:
+        if set(cases) == set(expected_cases(case_set)):
+            return case_set
+    # Report against the set that shares the most cases
+    nearest = max(CASE_SETS, key=lambda case_set: len(set(cases) & set(expected_cases(case_set))))
+    extra = [key for key in cases if key not in expected_cases(nearest)]
+    if extra:
+        raise MeasureError(f"{path}: case {extra[0]} is not one of the deck's {nearest} set")
+    missing = [key for key in expected_cases(nearest) if key not in cases]
+    raise MeasureError(f"{path}: {len(missing)} cases of the {nearest} set missing, the first {missing[0]}")
 
 
 def lead(value):
@@ -61,16 +71,27 @@ def lead(value):
     return round(value * 1e12) / 1e12
 
 
-def expected_cases():
-    return [(mode, lead(supply), lead(ground), lead(rf_ground)) for mode in MODES
-            for rf_ground in (IDEAL, VSS_RF_LEAD) for ground in (IDEAL, GROUND)
-            for supply in (IDEAL,) + SUPPLY_LEADS]
+def expected_cases(case_set):
+    """The cases of one of the deck's sets, by its ground_case: the supply leads on ideal grounds, the
+    0.3 nH vss lead with the ideal supply beside it, and the 0.1 nH vss_rf lead with either vss lead.
+    """
+    every = [(mode, lead(supply), lead(ground), lead(rf_ground)) for mode in MODES
+             for rf_ground in (IDEAL, VSS_RF_LEAD) for ground in (IDEAL, GROUND)
+             for supply in (IDEAL,) + SUPPLY_LEADS]
+    ideal = lead(IDEAL)
+    if case_set == "package":
+        return [key for key in every if key[2] == ideal and key[3] == ideal]
+    if case_set == "ground":
+        return [key for key in every if key[3] == ideal and (key[2] == lead(GROUND) or key[1] == ideal)]
+    if case_set == "vss_rf":
+        return [key for key in every if key[3] == lead(VSS_RF_LEAD)]
+    raise ValueError(f"no case set {case_set!r}")
 
 
 # FIGURES
 
-def measure(cases):
-    """Worst figures of three groups of cases against the ideal supply.
+def measure(cases, case_set):
+    """Worst figures of one set of cases, the supply and vss sets against the ideal supply.
 
     package has the supply leads alone, ground adds the vss lead, and vss_rf adds 0.1 nH on vss_rf
     with either vss lead.
@@ -78,20 +99,21 @@ def measure(cases):
     def key(mode, supply, ground, rf_ground):
         return (mode, lead(supply), lead(ground), lead(rf_ground))
 
-    ideal = {mode: cases[key(mode, IDEAL, IDEAL, IDEAL)]["s21_db"] for mode in MODES}
-    ideal_step = ideal["high"] - ideal["low"]
     figures = {}
-
-    # SUPPLY LEADS, THEN THE VSS LEAD
-    # The ideal supply is not a leaded case; the vss lead's cases include the one with no supply lead
-    for prefix, supplies, ground in (("package", SUPPLY_LEADS, IDEAL), ("ground", (IDEAL,) + SUPPLY_LEADS, GROUND)):
+    if case_set in ("package", "ground"):
+        # SUPPLY LEADS, OR THE VSS LEAD
+        # The ideal supply is not a leaded case; the vss lead's cases include the one with no supply lead
+        ideal = {mode: cases[key(mode, IDEAL, IDEAL, IDEAL)]["s21_db"] for mode in MODES}
+        ideal_step = ideal["high"] - ideal["low"]
+        supplies, ground = (SUPPLY_LEADS, IDEAL) if case_set == "package" else ((IDEAL,) + SUPPLY_LEADS, GROUND)
         keys = [key(mode, supply, ground, IDEAL) for mode in MODES for supply in supplies]
-        figures[f"{prefix}_k_min"] = min(cases[case]["k_min"] for case in keys)
-        figures[f"{prefix}_delta_max"] = max(cases[case]["delta_max"] for case in keys)
-        figures[f"{prefix}_s21_change_db"] = max(abs(cases[case]["s21_db"] - ideal[case[0]]) for case in keys)
+        figures[f"{case_set}_k_min"] = min(cases[case]["k_min"] for case in keys)
+        figures[f"{case_set}_delta_max"] = max(cases[case]["delta_max"] for case in keys)
+        figures[f"{case_set}_s21_change_db"] = max(abs(cases[case]["s21_db"] - ideal[case[0]]) for case in keys)
         steps = [cases[key("high", supply, ground, IDEAL)]["s21_db"] - cases[key("low", supply, ground, IDEAL)]["s21_db"]
                  for supply in supplies]
-        figures[f"{prefix}_step_change_db"] = max(abs(step - ideal_step) for step in steps)
+        figures[f"{case_set}_step_change_db"] = max(abs(step - ideal_step) for step in steps)
+        return figures
 
     # VSS_RF LEAD
     keys = {mode: [key(mode, supply, ground, VSS_RF_LEAD) for ground in (IDEAL, GROUND)
@@ -105,8 +127,13 @@ def measure(cases):
     return figures
 
 
+def measure_file(path):
+    cases = read_cases(path)
+    return measure(cases, case_set_of(cases, path))
+
+
 def main():
-    return post.folder_main("package", lambda folder: measure(read_cases(folder / FILE)), (MeasureError,))
+    return post.folder_main("package", lambda folder: measure_file(folder / FILE), (MeasureError,))
 
 
 if __name__ == "__main__":
