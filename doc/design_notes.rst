@@ -1937,6 +1937,8 @@ Sign-off run over its time
    ground_case, so that each fault reruns only the 16 or 28 cases its row
    reads. At fast_cold the three runs read every package figure as the one
    run did, within 0.0001 dB (scratch `signoff sim` of the package bench).
+   The clean-clone run that followed took 1769 s, its fulnar rows 1656 s and
+   its faults 105 s.
 
 Overload flag at power-up
    The first clean-clone sign-off run with Rb at 14 kohm read one overload

@@ -57,60 +57,69 @@ The amplifier has two ground pins, each with its own lead on the board. vss_rf j
 
 ## Results
 
-The tables below come from one `signoff run signoff/fulnar.toml` outside CI, on the commit that added the gain step, before the second ground, the 0.75 vcc off level and the detector and package benches of this version. For this version, every row at every corner is in the sign-off run's own table (build/signoff/fulnar/spec/table.md, written by `make test` and by CI), and the rows that miss stand in signoff/pending with their figures. Every figure comes from that earlier run, with the core simulated from its extracted layout (capacitance only), fulnar_step as its schematic with estimated wire loads and the coils as lumped models. Figures marked model come from fulnar/model.py. The core alone is signed off by `signoff run signoff/fulnar_core.toml` (DRC, LVS, extraction and its mirror row).
+The table comes from the clean-clone CI run of commit 87a529e, `signoff run signoff/fulnar.toml` at the five corners of the locked limits. The core is simulated from its extracted layout (capacitance only), fulnar_step as its schematic with estimated wire loads and the coils as lumped models. Rows with mismatch samples give their least to greatest value. The same run writes this table as build/signoff/fulnar/spec/table.md.
 
-| row | limit | worst | corner | view | status |
-|---|---|---|---|---|---|
-| S21 at 2.44 GHz | at least 12 dB | 16.51 dB | slow_hot | extracted core | met |
-| NF at 2.44 GHz | at most 3.5 dB | 1.90 dB | slow_hot | extracted core | met |
-| S11 over 2.40 to 2.48 GHz | at most -8 dB | -14.32 dB | slow_hot | extracted core | met |
-| S12 at 2.44 GHz | at most -30 dB | -61.97 dB | slow_hot | extracted core | met |
-| Rollett K, 0.1 to 10 GHz | above 1 | 30.3 | slow_cold | extracted core | met |
-| IIP3, two tones at 2.42 and 2.46 GHz | at least -12 dBm | -7.18 dBm | fast_hot | extracted core | met |
-| Vce of any HBT, two-tone peak | at most 1.6 V | 1.29 V | fast_cold | extracted core | met |
-| Vce of any HBT, DC after power-up | at most 1.6 V | 1.25 V | fast_hot | extracted core | met |
-| supply power, 20 mismatch samples | at most 12 mW | 9.49 mW | tt, sample 15 | extracted core | met |
-| gain of a -30 dBm tone, typical | at least 12 dB | 18.22 dB | tt | extracted core | met |
-| gain of a -30 dBm tone | at least 12 dB | 16.44 dB | slow_hot | extracted core | met |
-| model NF against ngspice .noise | within 0.5 dB | 0.076 dB | slow_hot | model | met |
-| S11 stretch | at most -12 dB | -14.32 dB | slow_hot | extracted core | met (stretch) |
-| NF stretch, typical | at most 2.8 dB | 1.40 dB | tt | extracted core | met (stretch) |
+| row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | status |
+|---|---|---|---|---|---|---|---|
+| S21 at 2.44 GHz | at least 12 dB | 18.32 | 18.97 | 16.38 | 19.86 | 17.79 | met |
+| NF at 2.44 GHz | at most 3.5 dB | 1.26 | 1.07 | 1.80 | 0.859 | 1.41 | met |
+| S11 over 2.40 to 2.48 GHz | at most -8 dB | -18.27 | -22.38 | -14.33 | -13.25 | -13.24 | met |
+| S12 at 2.44 GHz | at most -30 dB | -66.28 | -65.77 | -63.89 | -68.97 | -67.15 | met |
+| Rollett K, 0.1 to 10 GHz | above 1 | 75.89 | 64.71 | 85.39 | 70.11 | 86.48 | met |
+| IIP3, two tones at 2.42 and 2.46 GHz | at least -12 dBm | -7.49 | -6.67 | -7.43 | -7.37 | -7.76 | met |
+| Vce of any HBT, two-tone peak | at most 1.6 V | 1.20 | 1.26 | 1.12 | 1.31 | 1.16 | met |
+| Vce of any HBT, DC after power-up | at most 1.6 V | 1.09 | 1.14 | 1.07 | 1.14 | 1.25 | met |
+| supply power, 20 mismatch samples | at most 12 mW | 8.78 to 9.34 |  |  |  |  | met |
+| gain of a -30 dBm tone, typical | at least 12 dB | 18.22 |  |  |  |  | met |
+| gain of a -30 dBm tone | at least 12 dB | 18.22 | 18.86 | 16.27 | 19.80 | 17.72 | met |
+| model NF against ngspice .noise | at most 0.5 dB | 0.071 | 0.080 | 0.134 | 0.040 | 0.069 | met |
+| S11 stretch | at most -12 dB | -18.27 | -22.38 | -14.33 | -13.25 | -13.24 | met (stretch) |
+| NF stretch, typical | at most 2.8 dB | 1.26 |  |  |  |  | met (stretch) |
+| S22 over the band | at most -10 dB | -18.76 | -17.92 | -17.73 | -14.73 | -14.79 | met |
+| largest abs(Delta), 0.1 to 10 GHz | below 1 | 0.986 | 0.984 | 0.978 | 0.991 | 0.989 | met |
+| gain, 20 mismatch samples | at least 12 dB | 17.88 to 18.44 |  |  |  |  | met |
+| Vce DC, 20 mismatch samples | at most 1.6 V | 1.09 to 1.10 |  |  |  |  | met |
+| low-gain S21 at 2.44 GHz | at least 0 dB | 3.63 | 4.66 | 1.89 | 5.00 | 2.93 | met |
+| step, high-gain less low-gain S21 | at least 12 dB | 14.69 | 14.32 | 14.48 | 14.86 | 14.86 | met |
+| low-gain S11 over the band | at most -8 dB | -15.16 | -19.22 | -15.43 | -10.75 | -11.64 | met |
+| low-gain S22 over the band | at most -10 dB | -18.96 | -18.13 | -17.93 | -14.83 | -14.85 | met |
+| low-gain K, 0.1 to 10 GHz | above 1 | 943 | 869 | 1038 | 878 | 987 | met |
+| low-gain abs(Delta) | below 1 | 0.986 | 0.984 | 0.977 | 0.991 | 0.989 | met |
+| low-gain NF | at most 12 dB | 5.16 | 4.79 | 6.40 | 4.11 | 5.48 | met |
+| low-gain IIP3, -20 dBm a tone | at least 0 dBm | -8.19 | -8.32 | -8.54 | -6.75 | -7.58 | missed (stretch) |
+| wanted tone's gain under a -10 dBm blocker, low gain | -1 to 1 dB | 0.106 | -0.510 | -0.550 | 0.891 | 0.819 | met |
+| Vce under the blocker, low gain | at most 1.6 V | 1.23 | 1.30 | 1.09 | 1.41 | 1.30 | met |
+| Vce as a blocker arrives in high gain | at most 1.6 V | 1.43 | 1.45 | 1.33 | 1.53 | 1.44 | met |
+| gain toggles while the blocker lasts | at most 0 | 0 | 0 | 0 | 0 | 0 | met |
+| high gain back after the blocker, less the hold | -1 to 1 clocks | 0.047 | 0.069 | 0.167 | -0.043 | 0.028 | met |
+| mode change by gain_lo, time to within 1 dB | at most 0.5 us | 0.050 to 0.060 | 0.050 to 0.060 | 0.050 to 0.070 | 0.050 to 0.060 | 0.050 to 0.060 | met |
+| Vce through the mode changes | at most 1.6 V | 1.18 to 1.44 | 1.22 to 1.49 | 1.09 to 1.31 | 1.28 to 1.59 | 1.23 to 1.42 | met |
+| overload trips on a -30 dBm tone in high gain | at most 0 | 0 | 0 | 0 | 0 | 0 | met |
+| detector clear level | at least -30 dBm | -24.73 | -27.09 | -22.82 | -26.62 | -23.25 | met |
+| Q2's 1.5 V level less the set level | at least 0 dB | 4.31 | 5.10 | 7.33 | 1.96 | 3.27 | met |
+| detector clear level, 20 mismatch samples | at least -30 dBm |  |  |  | -27.53 to -26.11 |  | met |
+| set margin, 20 mismatch samples | at least 0 dB |  |  |  | 1.28 to 2.88 |  | met |
+| high-gain NF with the step, typical | at most 1.48 dB | 1.26 |  |  |  |  | met |
+| package: K with supply leads | above 1 | 37.95 | 36.71 | 64.72 | 16.23 | 33.01 | met |
+| package: abs(Delta) | below 1 | 0.986 | 0.984 | 0.978 | 0.991 | 0.989 | met |
+| package: S21 against ideal supply | at most 1 dB | 0.309 | 0.275 | 0.294 | 0.369 | 0.333 | met |
+| package: step against ideal supply | at most 1 dB | 0.034 | 0.030 | 0.010 | 0.083 | 0.039 | met |
+| 0.3 nH vss lead: K | above 1 | 5.18 | 5.49 | 4.71 | 2.45 | 4.37 | met |
+| 0.3 nH vss lead: abs(Delta) | below 1 | 0.986 | 0.984 | 0.978 | 0.991 | 0.989 | met |
+| 0.3 nH vss lead: S21 against ideal | at most 1 dB | 0.146 | 0.231 | 0.150 | 0.261 | 0.130 | met |
+| 0.3 nH vss lead: step against ideal | at most 1 dB | 0.060 | 0.063 | 0.042 | 0.164 | 0.124 | met |
+| 0.1 nH on vss_rf: K | above 1 | 2.31 | 2.26 | 2.93 | 1.60 | 2.31 | met |
+| 0.1 nH on vss_rf: abs(Delta) | below 1 | 0.985 | 0.984 | 0.977 | 0.991 | 0.988 | met |
+| 0.1 nH on vss_rf: S21 | at least 12 dB | 17.01 | 17.66 | 15.27 | 18.32 | 16.49 | met |
+| 0.1 nH on vss_rf: S11 | at most -8 dB | -14.88 | -16.06 | -17.82 | -9.44 | -11.87 | met |
+| mirror loop phase margin | at least 45 deg | 101 | 99.29 | 105 | 98.47 | 102 | met |
+| bias settling after the reference's step | at most 1 us | 0.560 | 0.674 | 0.482 | 0.556 | 0.480 | met |
+| controller RTL bench failures | at most 0 | 0 (RTL, no corner) |  |  |  |  | met |
+| controller outputs X or Z | at most 0 | 0 (RTL, no corner) |  |  |  |  | met |
 
-The step moved the high-gain figures by little: NF at tt from 1.376 to 1.398 dB, S21 at tt from 18.32 to 18.26 dB, S21 at slow_hot from 16.59 to 16.51 dB, and the supply power's highest sample from 9.39 to 9.49 mW, the detector's bias.
+Every row is met at every corner except the low-gain IIP3, a stretch row that gates nothing. High-gain NF at tt is 1.264 dB with the step in place, against 1.376 dB before the step, since Rb at 14 kohm adds less noise than the 2.6 kohm it replaced. The model row compares fulnar/model.py, whose core is the NFmin equation of bipolar noise theory, with ngspice .noise of the whole amplifier at each corner (doc/design_notes.rst, Noise and gain model). signoff labels the rows "schematic" in its own table, because the coils have no layout, although the core in these runs is the extracted one.
 
-The model row compares fulnar/model.py, whose core is the NFmin equation of bipolar noise theory, with ngspice .noise of the whole amplifier at each corner. The model reads 0.03 to 0.08 dB low (doc/design_notes.rst, Noise and gain model). Its parameters (rb, beta, fT, Ic of Q1 and Q2, and the surroundings) come from the model bench's block simulations at the same corner.
-
-The project adds rows of its own to the same configuration. Rows marked tt are met at tt and stand in signoff/pending, with their figures, where another corner misses:
-
-| row | limit | worst | corner | view | status |
-|---|---|---|---|---|---|
-| S22 over 2.40 to 2.48 GHz | at most -10 dB | -14.67 dB | slow_hot | extracted core | met |
-| largest abs(Delta), 0.1 to 10 GHz | at most 1 | 0.975 | fast_cold | extracted core | met |
-| gain, 20 mismatch samples | at least 12 dB | 17.96 dB | tt, sample 4 | extracted core | met |
-| Vce DC, 20 mismatch samples | at most 1.6 V | 1.098 V | tt, sample 19 | extracted core | met |
-| mirror loop phase margin | at least 45 deg | 50.8 deg | fast_cold | extracted core | met |
-| low-gain S21 at 2.44 GHz | at least 0 dB | 1.92 dB | slow_hot | extracted core | met |
-| step, high-gain less low-gain S21 | at least 12 dB | 14.40 dB | slow_cold | extracted core | met |
-| low-gain S11 over the band | at most -8 dB | -11.71 dB | fast_cold | extracted core | met |
-| low-gain S22 over the band | at most -10 dB | -14.76 dB | slow_hot | extracted core | met |
-| low-gain K and abs(Delta), 0.1 to 10 GHz | above 1, below 1 | 436, 0.975 | slow_cold, fast_cold | extracted core | met |
-| low-gain NF | at most 12 dB | 6.53 dB | slow_hot | extracted core | met |
-| low-gain IIP3, -20 dBm a tone | at least 0 dBm | -6.34 dBm | slow_hot | extracted core | unmet (stretch) |
-| wanted tone's gain under a -10 dBm blocker, low gain | within 1 dB | 1.43 dB at tt, 1.93 dB | fast_hot | extracted core | unmet, pending |
-| Vce under the blocker, low gain | at most 1.6 V | 1.38 V | fast_cold | extracted core | met |
-| Vce as a blocker arrives in high gain | at most 1.6 V | 1.58 V at tt, 1.66 V | fast_cold | extracted core | tt |
-| gain toggles while the blocker lasts | none | 0 | every corner | extracted core | met |
-| high gain back after the blocker, less the hold | within 1 clock | +0.01 at tt, +1.04 | slow_cold | extracted core | tt |
-| mode change by gain_lo, time to within 1 dB | at most 0.5 us | 0.06 us | every corner | extracted core | met |
-| Vce through the mode changes | at most 1.6 V | 1.55 V at tt, 1.69 V | fast_cold, blocker | extracted core | tt |
-| overload trips on a -30 dBm tone in high gain | none | 0 | every corner | extracted core | met |
-| high-gain NF with the step, typical | at most 1.48 dB | 1.398 dB | tt | extracted core | met |
-| package: K, abs(Delta), S21 and step with supply leads | above 1, below 1, 1 dB, 1 dB | 8.8, 0.975, 0.39 dB, 0.11 dB | fast_cold | extracted core | met |
-| package: the same with a 0.3 nH ground lead | above 1, below 1, 1 dB, 1 dB | -0.24, 1.02, 4.85 dB, 2.85 dB | fast_cold | extracted core | unmet, pending |
-| controller RTL bench failures and unknown outputs | 0 | 0 | no corner | RTL (Icarus) | met |
-| Ic1 / Iref of the core alone | 36 to 44 | 39.68 to 43.20 | slow_hot, fast_cold | extracted (fulnar_core) | met |
-
-signoff labels the rows of signoff/fulnar.toml "schematic" in its table, because the coils have no layout. The core in those runs is the extracted one.
+The core alone is signed off by `signoff run signoff/fulnar_core.toml` (DRC, LVS, extraction and its mirror row, Ic1 / Iref from 38.30 to 42.86 over its corners, limit 36 to 44, same CI run).
 
 The layout rules that the project measures itself (`make rules` on the built GDS): every part of every N+ area lies within 2.10 um of a substrate tie (LU.b allows 20 um), and no wide-line space is violated on Metal1 to Metal5 or TopMetal2.
 
