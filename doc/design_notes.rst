@@ -1541,7 +1541,8 @@ A quiet switch-over
   with S_on's drivers 2 to 2.5 times larger.
 - Q2d's current in high gain, read on vcc_steer by the function bench
   (steer_idle_ua), is 1.6 to 3.7 uA over 200 samples at tt (Rb at 14 kohm).
-  In the clean-clone sign-off run it is 2.42 uA at tt, 0.35 uA at slow_cold,
+  In the clean-clone sign-off run (function bench, extracted core) it is
+  2.42 uA at tt, 0.35 uA at slow_cold,
   17.5 uA at slow_hot, 0.07 uA at fast_cold and 7.03 uA at fast_hot. At
   slow_hot that is about 0.4 percent of Ic1, which by its share of the
   current costs some 0.04 dB of gain (an estimate from the current, not a
@@ -1942,7 +1943,8 @@ Sign-off run over its time
    the 0.3 nH vss lead and the 0.1 nH vss_rf lead) as three runs chosen by
    ground_case, so that each fault reruns only the 16 or 28 cases its row
    reads. At fast_cold the three runs read every package figure as the one
-   run did, within 0.0001 dB (scratch `signoff sim` of the package bench).
+   run did, within 0.0001 dB (scratch `signoff sim` of the package bench,
+   extracted core).
    The clean-clone run that followed took 1769 s, its fulnar rows 1656 s and
    its faults 105 s. A second one on the next commit, with the same figures,
    took 1648 s (1535 s and 104 s).

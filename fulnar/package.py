@@ -114,6 +114,8 @@ def measure(cases, case_set):
                  for supply in supplies]
         figures[f"{case_set}_step_change_db"] = max(abs(step - ideal_step) for step in steps)
         return figures
+    if case_set != "vss_rf":
+        raise ValueError(f"no case set {case_set!r}")
 
     # VSS_RF LEAD
     keys = {mode: [key(mode, supply, ground, VSS_RF_LEAD) for ground in (IDEAL, GROUND)

@@ -240,9 +240,13 @@ def test_wrong_steering_lead_fails(tmp_path):
         measure_text(tmp_path, "\n".join(lines) + "\n")
 
 
-def test_unknown_case_set_fails():
+def test_unknown_case_set_fails(tmp_path):
     with pytest.raises(ValueError):
         package.expected_cases("every")
+    path = tmp_path / "package.txt"
+    path.write_text(rows("vss_rf"))
+    with pytest.raises(ValueError):
+        package.measure(package.read_cases(path), "every")
 
 
 def test_missing_file_fails(tmp_path):
