@@ -166,7 +166,7 @@ clean:
 # Outside CI: small-signal records in doc/data, two runs at a time
 RECORD_JOBS ?= 2
 SWEEP_CORNERS := tt slow_hot fast_cold
-SWEEP_BENCHES := sweep sweep_noise sparam noise
+SWEEP_BENCHES := sweep sweep_noise spot_sparam spot_noise
 PSRR_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 
 # Each run leaves signoff's output in CORNER.BENCH.txt and its exit status in CORNER.BENCH.exit for the collector

@@ -20,6 +20,10 @@ CORNERS = ("tt", "slow_hot", "fast_cold")
 AGREEMENT_DB = 0.01
 COLUMNS = ("freq_ghz", "s11_db", "s21_db", "s12_db", "s22_db", "k", "nf_db")
 MODULE = "fulnar.sweep"
+# The sign-off benches sparam and noise again, under names that carry none of the specification's rows.
+# Their rows hold at given corners, and a row missed at a record's corner must not fail the record.
+SPOT_SPARAM = "spot_sparam"
+SPOT_NOISE = "spot_noise"
 
 
 # READING
@@ -121,14 +125,14 @@ def ran(runs, bench, corner, failures):
 
 
 def signoff_figures(runs, corner, failures):
-    """S21 of the sparam bench and NF of the noise bench at 2.44 GHz, left out where a run failed."""
+    """S21 of the spot_sparam bench and NF of the spot_noise bench at 2.44 GHz, left out where a run failed."""
     found = {}
-    folder = ran(runs, "sparam", corner, failures)
+    folder = ran(runs, SPOT_SPARAM, corner, failures)
     try:
         found["s21_sparam_bench_db"] = sparam.measure(folder)["s21_db"]
     except MeasureError as error:
         failures.append(f"sparam: {error}")
-    folder = ran(runs, "noise", corner, failures)
+    folder = ran(runs, SPOT_NOISE, corner, failures)
     try:
         inoise = noise.spot(noise.read_raw(folder / noise.FILE), "inoise_spectrum")
         found["nf_noise_bench_db"] = noise.noise_figure_db(inoise)
@@ -143,7 +147,7 @@ def agree(figures, ours, theirs, what, bench, failures):
 
 
 def collect(runs, corner):
-    benches = ("sweep", "sweep_noise", "sparam", "noise")
+    benches = ("sweep", "sweep_noise", SPOT_SPARAM, SPOT_NOISE)
     record = records.Record(corner, "; ".join(records.command(bench, corner) for bench in benches)
                             + f", {records.VIEW}")
     figures = {}
@@ -170,8 +174,8 @@ def collect(runs, corner):
         record.failures.append(f"sweep_noise: {error}")
 
     figures.update(signoff_figures(runs, corner, record.failures))
-    agree(figures, "s21_2p44ghz_db", "s21_sparam_bench_db", "S21", "sparam", record.failures)
-    agree(figures, "nf_2p44ghz_db", "nf_noise_bench_db", "NF", "noise", record.failures)
+    agree(figures, "s21_2p44ghz_db", "s21_sparam_bench_db", "S21", SPOT_SPARAM, record.failures)
+    agree(figures, "nf_2p44ghz_db", "nf_noise_bench_db", "NF", SPOT_NOISE, record.failures)
 
     record.figures = [(name, f"{value:.6g}", unit(name)) for name, value in figures.items()]
     # A failed part leaves its cells empty, and the status says why

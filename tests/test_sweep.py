@@ -13,7 +13,9 @@ from fulnar import noise, sparam, sweep
 from fulnar.sparam import MeasureError
 
 GRID = np.linspace(1e9, 4e9, 301)
-BENCHES = ("sweep", "sweep_noise", "sparam", "noise")
+# Record bench and the deck it runs
+DECKS = {"sweep": "sweep", "sweep_noise": "sweep_noise", "spot_sparam": "sparam", "spot_noise": "noise"}
+BENCHES = tuple(DECKS)
 
 # tests/cases/resonator.spice: series R, L and C between the two 50 ohm ports
 R = 10.0
@@ -275,7 +277,7 @@ def resonator_runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("resonator")
     for bench in BENCHES:
         (folder / bench).mkdir()
-        decks.simulate(bench, folder / bench, "resonator.spice", temp=27)
+        decks.simulate(DECKS[bench], folder / bench, "resonator.spice", temp=27)
     return folder
 
 
@@ -298,6 +300,7 @@ def test_record_of_passed_runs(tmp_path, runs):
         assert header["status"] == "ok"
         assert f"signoff sim benches/smallsignal.toml sweep --corner {corner} --samples 0" in header["run"]
         assert f"signoff sim benches/smallsignal.toml sweep_noise --corner {corner} --samples 0" in header["run"]
+        assert f"signoff sim benches/smallsignal.toml spot_noise --corner {corner} --samples 0" in header["run"]
         assert header["run"].endswith("core extracted (parasitics c), coils lumped Q = 10")
         assert header["commit"].split(", ")[1] in ("clean", "modified")
         assert rows[0] == list(sweep.COLUMNS)
@@ -356,9 +359,9 @@ def test_missing_noise_leaves_its_cells_empty(tmp_path, runs):
 
 
 def scale_signoff_figure(runs, corner, bench, db_step):
-    """Moves S21 of the sparam bench or NF of the noise bench at one corner by db_step."""
+    """Moves S21 of the spot_sparam bench or NF of the spot_noise bench at one corner by db_step."""
     folder = runs / f"{corner}.{bench}" / "spec" / bench / corner
-    if bench == "sparam":
+    if DECKS[bench] == "sparam":
         frequency, ports = sparam.two_port(folder / "band.txt", 2.40e9, 2.48e9, 17)
         ports[1] = ports[1] * 10 ** (db_step / 20)
         write_wrdata(folder / "band.txt", frequency, dict(zip(sparam.PORTS, ports)))
@@ -370,7 +373,7 @@ def scale_signoff_figure(runs, corner, bench, db_step):
         write_raw(folder / "noise.raw", vectors)
 
 
-@pytest.mark.parametrize("bench, what", [("sparam", "S21"), ("noise", "NF")])
+@pytest.mark.parametrize("bench, what", [("spot_sparam", "S21"), ("spot_noise", "NF")])
 @pytest.mark.parametrize("db_step", [0.02, -0.02])
 def test_disagreement_with_signoff_bench_fails(tmp_path, runs, bench, what, db_step):
     scale_signoff_figure(runs, "tt", bench, db_step)
@@ -379,13 +382,13 @@ def test_disagreement_with_signoff_bench_fails(tmp_path, runs, bench, what, db_s
     header, figures, _ = read_record(tmp_path / "data" / "sweep_tt.csv")
     assert header["status"].startswith(f"failed: {what} at 2.44 GHz is ")
     assert f"the {bench} bench's" in header["status"]
-    ours, theirs = (("s21_2p44ghz_db", "s21_sparam_bench_db") if bench == "sparam"
+    ours, theirs = (("s21_2p44ghz_db", "s21_sparam_bench_db") if bench == "spot_sparam"
                     else ("nf_2p44ghz_db", "nf_noise_bench_db"))
     difference = float(figures[theirs].split()[0]) - float(figures[ours].split()[0])
     assert difference == pytest.approx(db_step, abs=0.002)
 
 
-@pytest.mark.parametrize("bench", ["sparam", "noise"])
+@pytest.mark.parametrize("bench", ["spot_sparam", "spot_noise"])
 @pytest.mark.parametrize("db_step", [0.008, -0.008])
 def test_agreement_within_a_hundredth_passes(tmp_path, runs, bench, db_step):
     scale_signoff_figure(runs, "tt", bench, db_step)
