@@ -53,8 +53,12 @@ def figures_of(text, source):
     return figures
 
 
-def run_outcome(folder, bench):
-    """Figures of one signoff sim run: its output in folder.txt, with an 'exit N' line added, and its post.log."""
+def run_outcome(folder, bench, where=None):
+    """Figures of one signoff sim run: its output in folder.txt, with an 'exit N' line added, and its post.log.
+
+    where names the run folder to read where the bench runs more than once, as the two-tone bench does in
+    both modes.
+    """
     folder = Path(folder)
     output = folder.with_name(folder.name + ".txt")
     if not output.is_file():
@@ -66,9 +70,10 @@ def run_outcome(folder, bench):
     if status[0] != 0:
         said = [line for line in lines if not EXIT.match(line) and not line.startswith("Not a sign-off")]
         raise RunError(f"signoff sim exited {status[0]}: {said[0] if said else 'and printed nothing'}")
-    logs = sorted(folder.glob(f"spec/{bench}/*/post.log"))
+    logs = sorted(folder.glob(f"spec/{bench}/{where or '*'}/post.log"))
     if len(logs) != 1:
-        raise RunError(f"{folder} holds {len(logs)} post logs of {bench}, not one")
+        raise RunError(f"{folder} holds {len(logs)} post logs of {bench}"
+                       + (f" at {where}" if where else "") + ", not one")
     figures = figures_of(logs[0].read_text(errors="replace"), logs[0])
     if not figures:
         raise RunError(f"{logs[0]} prints no figures")
@@ -167,7 +172,8 @@ def intermod_record(args):
                 ("im3_slope", fit["im3_slope"], "-", 3),
                 ("iip3_fit_dbm", fit["iip3_fit_dbm"], "dBm", 2)]
     try:
-        bench = run_outcome(args.twotone, "twotone")
+        # The high-gain run is the one at the corner's own name, beside the low-gain gain_lo=1 run
+        bench = run_outcome(args.twotone, "twotone", where=args.corner)
         if "iip3_dbm" not in bench:
             raise RunError("no iip3_dbm printed")
         figures.append(("twotone_iip3_dbm", bench["iip3_dbm"], "dBm", 2))

@@ -357,6 +357,27 @@ def test_record_of_a_bad_twotone_run(tmp_path, change, message):
     assert figures["iip3_fit_dbm"] == (-21.0, "dBm")
 
 
+def test_record_reads_the_high_gain_twotone_run(tmp_path):
+    runs = sweep_runs(tmp_path)
+    # The low-gain run of the same bench sits beside the high-gain one and must not be read
+    low_gain = tmp_path / "twotone" / "spec" / "twotone" / "tt_gain_lo_1_pin_dbm_-20" / "post.log"
+    low_gain.parent.mkdir(parents=True)
+    low_gain.write_text("iip3_dbm = -8.1920\nvce_max_v = 1.1000\n")
+    status, keys, figures, _, _ = record_of(tmp_path, runs)
+    assert status == 0, keys["status"]
+    assert figures["twotone_iip3_dbm"] == (-6.91, "dBm")
+
+
+def test_record_without_the_high_gain_twotone_run_fails(tmp_path):
+    runs = sweep_runs(tmp_path)
+    high_gain = tmp_path / "twotone" / "spec" / "twotone" / "tt"
+    high_gain.rename(high_gain.with_name("tt_gain_lo_1_pin_dbm_-20"))
+    status, keys, figures, _, _ = record_of(tmp_path, runs)
+    assert status == 1
+    assert "holds 0 post logs of twotone at tt, not one" in keys["status"]
+    assert "twotone_iip3_dbm" not in figures
+
+
 def test_intermod_needs_twotone(tmp_path):
     with pytest.raises(SystemExit):
         runs_module.collect("intermod", sweep_runs(tmp_path), POINTS, tmp_path / "out.csv")
