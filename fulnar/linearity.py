@@ -132,6 +132,15 @@ def sweep_words(points):
     return f"for pin_dbm from {min(points):g} to {max(points):g} dBm" if points else "for no pin_dbm"
 
 
+def gap_around(value, pin, points):
+    """The failed points between the two runs that bracket value, which an interpolation would cross."""
+    below = max((p for p in pin if p <= value), default=None)
+    above = min((p for p in pin if p >= value), default=None)
+    if below is None or above is None:
+        return []
+    return [p for p in points if below < p < above and p not in pin]
+
+
 def compression_record(args):
     rows, failures = sweep(args.runs, "compression", args.points, COMPRESSION_COLUMNS)
     figures = []
@@ -146,6 +155,12 @@ def compression_record(args):
             value = measure()
         except compression.CompressionError as error:
             failures.append(f"{name}: {error}")
+            value = None
+        # A crossing read between two runs with failed runs between them is not a measurement
+        skipped = gap_around(value, pin, args.points) if name.startswith("input_") and value is not None else []
+        if skipped:
+            failures.append(f"{name}: the gain crosses its level between {max(p for p in pin if p <= value):g} "
+                            f"and {min(p for p in pin if p >= value):g} dBm, across {len(skipped)} failed runs")
             value = None
         figures.append((name, value, "dB" if name.endswith("_db") else "dBm", 2))
     run = (f"signoff sim {CONFIG} compression --corner {args.corner} --samples 0 --at pin_dbm=P "

@@ -10,6 +10,7 @@ from tests import posts
 from tests import runs as runs_module
 from tests.test_twotone import amplitude, stepped_time
 
+from fulnar import linearity
 from fulnar.compression import (
     COLUMNS, CompressionError, compression_point, measure, small_signal_gain, window_gain)
 from fulnar.linearity import main as collect
@@ -297,6 +298,26 @@ def test_record_of_a_failed_run(tmp_path):
     # The other runs still give the figures, the 3 dB point from the step at -12 dBm alone
     assert set(figures) == {"small_signal_gain_db", "input_p1db_dbm", "input_p3db_dbm"}
     assert figures["input_p3db_dbm"][0] == pytest.approx(P3DB_DBM, abs=0.1)
+
+
+def test_record_crossing_over_failed_runs_gives_no_figure(tmp_path):
+    # P1dB lies between -18 and -16 dBm, and the run at -16 dBm failed
+    sweep_runs(tmp_path / "runs", skip=[-16.0])
+    runs_module.make_point(tmp_path / "runs", -16.0, "compression", {}, status=1,
+                           output=(CASES / "linearity_failed_run.txt").read_text())
+    status, keys, figures, _, _ = record_of(tmp_path)
+    assert status == 1
+    assert ("input_p1db_dbm: the gain crosses its level between -18 and -14 dBm, across 1 failed runs"
+            in keys["status"])
+    assert "input_p1db_dbm" not in figures
+    assert figures["input_p3db_dbm"][0] == pytest.approx(P3DB_DBM, abs=0.1)
+
+
+def test_gap_around_in_both_orders():
+    assert linearity.gap_around(-17.0, [-20.0, -18.0, -14.0], [-20.0, -18.0, -16.0, -14.0]) == [-16.0]
+    assert linearity.gap_around(-17.0, [-14.0, -18.0, -20.0], [-14.0, -16.0, -18.0, -20.0]) == [-16.0]
+    assert linearity.gap_around(-19.0, [-20.0, -18.0, -14.0], [-20.0, -18.0, -16.0, -14.0]) == []
+    assert linearity.gap_around(-18.0, [-20.0, -18.0, -14.0], [-20.0, -18.0, -16.0, -14.0]) == []
 
 
 def test_record_short_of_compression(tmp_path):
