@@ -9,54 +9,65 @@ from an external 100 uA reference, with an LC output tank matched to 50 ohm.
 Both RF ports are DC blocked inside. It runs from 1.9 to 2.1 V over -40 to
 85 C.
 
-We deliver a drawn core (cell fulnar_core) and a top-level netlist (cell
-fulnar). The user supplies three coils outside the core, whose values and
-loss are given under Operating conditions. Every figure in this datasheet
-comes from a run of the core from its extracted layout (capacitance only)
-with the three coils as lumped models, or from the model where a table says
-so. Each table names its run.
+It has two modes. In high gain it is the low-noise amplifier. In low gain,
+asked for on gain_lo or taken by its own overload protection when a strong
+blocker arrives, a steering cascode takes 5/6 of the input device's current
+into vcc_steer and the gain falls by about 15 dB, while the input stays
+matched and the current drawn stays the same.
 
-Operating conditions. Every figure in this datasheet
-comes from a run of the core from its extracted layout (capacitance only)
-with the three coils as lumped models, or from the model where a table says
-so. Each table names its run.
+We deliver a drawn core (cell fulnar_core), the gain step as a schematic
+(cell fulnar_step, not drawn yet), the controller as SystemVerilog
+(rtl/fulnar_ctrl.sv) and a top-level netlist (cell fulnar). The user supplies
+three coils outside the core, whose values and loss are given under Operating
+conditions. Every figure in this datasheet comes from a run of the core from
+its extracted layout (capacitance only), fulnar_step as its schematic with
+estimated wire loads and the three coils as lumped models, or from the model
+where a table says so. Each table names its run.
 
 Block diagram
 -------------
 
 .. code-block:: text
 
-              vcc ───────────┬──────────────┬──────────── Cdec ── vss
-                             │              │
-                        Rtop (rsil)     Lc (coil) in parallel with Rsh (rppd)
-                             │              │
-                      vb2 ───┼── Cb2       coll ──── Cout ──── rfout
-                             │              │
-                        Rbot (rsil)     Q2 cascode, npn13G2 Nx=10
-                             │              │
-                            vss            mid ── Rbl (rppd) ── vss
-                                            │
-   rfin ── Lg (coil) ── in ── Cin ── base ── Q1 input, 12 x Nx=10
-                                      │ │       │
-                                      │ └ Cex ─ emit ── Le (coil) ── vss
-                                      │
-                                   Rb (rppd)
-                                      │
+              vcc ───────────┬──────────────┬──────────── Cdec ── vss         vcc_steer
+                             │              │                                     │
+                        Rtop (rsil)     Lc (coil) in parallel with Rsh (rppd)  Q2d, 5 x Nx=10
+                             │              │                                     │
+                      vb2 ───┼── Cb2 (vss_rf) coll ──── Cout ──── rfout     vb2d ────┤── Cb2d
+                             │              │                              │      │
+                        Rbot (rsil)     Q2 cascode, npn13G2 Nx=10     S_on from vb2, S_off from tap
+                             │              │                              │      │
+                       tap (0.75 vcc)      mid ──────────────────────────────────┘
+                             │              │  └── detector ── level down ── flag
+                            vss             │
+   rfin ── Lg (coil) ── in ── Cin ── base ── Q1 input, 12 x Nx=10        level shifter ── lo
+                                      │ │       │                              │
+                                      │ └ Cex ─ emit ── Le (coil) ── vss_rf    │
+                                   Rb (rppd)                      controller (d_cosim, vdd_lv)
+                                      │                           gain_lo, clk, rst_n, hold_sel ── overload
    ibias ─────┬───────────────────────┤
-              │                       │
            Cref ── vss          Qref collector, 3 x Nx=1
-                                Qref base ── Rref (rppd) ── ibias
+                                Qref base ── Rref (rppd), Cc ── ibias
                                 Qref emitter ── Rqe (rsil) ── vss
 
-Lg, Le and Lc are the user's coils. Everything else is in the core.
+Lg, Le and Lc are the user's coils. The transistors, resistors and
+capacitors of the amplifier form the core. The gain step, its base switches,
+the supply damping, a snubber on vcc_steer, a tie between the two grounds,
+the level shifter and the overload detector form fulnar_step. The controller
+runs on vdd_lv.
 
 - Q1 runs at 33 uA a stripe, where NFmin of npn13G2 at 2.44 GHz is lowest.
   Its 120 stripes with Cex give an optimum noise source of 50 ohm, and Le sets
   Re(Zin) to the same 50 ohm, so noise match and power match coincide.
-- The mirror sets Ic1 at about 40 times the reference current. Rref cancels
-  the base current that the mirror diverts.
-- The rsil divider puts the cascode's base at 0.875 vcc.
-- Lc with Rsh and the series Cout match the collector to the 50 ohm load.
+- The mirror sets Ic1 at about 40 times the reference current. Rb (14 kohm)
+  and Rref (600 kohm), with Cc across Rref, form a stiff bias feed that holds
+  Q1's mean current when a blocker rectifies in Q1. Rref cancels the base
+  current that the mirror diverts.
+- The rsil divider puts the cascode's base at 0.875 vcc, and its tap at
+  0.75 vcc is the off level of the steering cascode's base.
+- Lc with Rsh and the series Cout match the collector to the 50 ohm load. A
+  snubber (Rsn, Csn) from rfout to vss damps the output above 20 GHz.
+- Rbl (100 kohm, mid to vss) holds Q1's Vce while the reference is off.
 
 Pins
 ----
@@ -84,7 +95,12 @@ Top level, cell fulnar (spice/fulnar.spice):
      - reference current, 100 uA into the pin
    * - vss
      - ground
-     - RF and DC ground, substrate
+     - substrate and every return but vss_rf's, on a lead of its own of at
+       most 0.3 nH
+   * - vss_rf
+     - ground
+     - return of Le, of the cascode bases' MIMs (Cb2, Cb2d) and of the
+       detector, on a lead of its own of at most 0.1 nH beyond Le
    * - vcc_steer
      - supply
      - return of the steered current in low gain; at vcc on the board, on a lead of its own
@@ -108,8 +124,8 @@ Top level, cell fulnar (spice/fulnar.spice):
      - high while the overload protection holds low gain
 
 Core, cell fulnar_core, as drawn (layout/fulnar_core.tcl, labels read from the
-built GDS). The cell spans x = -16 to 312 um and y = -90.03 to 124.03 um,
-328 um by 214 um. The pins are listed in pad order, clockwise from the top
+built GDS). The cell spans x = -16 to 312 um and y = -94.94 to 124.03 um,
+328 um by 219 um. The pins are listed in pad order, clockwise from the top
 left corner. A position is the centre of the pin's label box.
 
 .. list-table::
@@ -135,11 +151,16 @@ left corner. A position is the centre of the pin's label box.
      - 169, 123
      - top
      - the other end of Lc
+   * - vss_rf
+     - Metal5
+     - 245, 110.9
+     - top right, over Cb2, 13 um inside the edge
+     - Le's other end, on its own lead
    * - emit
      - Metal3
      - 311, 0
      - right
-     - one end of Le, whose other end goes to vss
+     - one end of Le, whose other end goes to vss_rf
    * - in
      - TopMetal1
      - 145.5, -89
@@ -149,20 +170,21 @@ left corner. A position is the centre of the pin's label box.
      - Metal1
      - -12, -89
      - bottom left corner
-     - ground, the other end of Le
+     - ground, on its own lead
    * - ibias
      - Metal3
      - -15, -16.25
      - left
      - the 100 uA reference
 
-mid (Metal4), vb2 (Metal3) and tap (Metal2, the divider's 0.5 vcc joint) are
+mid (Metal4), vb2 (Metal3) and tap (Metal2, the divider's 0.75 vcc joint) are
 pins of the core that the gain step (cell fulnar_step, in the top-level
 netlist) connects to. The top cell also labels the inner nets base (Metal4)
 and refe (Metal2) for probing. They are not pins and take no connection.
 
-The ground pin is named vss, since ngspice ties every node named gnd to node
-0, and a package lead on a gnd pin would carry no current in simulation.
+The ground pins are named vss and vss_rf, since ngspice ties every node named
+gnd to node 0, and a package lead on a gnd pin would carry no current in
+simulation.
 
 Operating conditions
 --------------------
@@ -191,6 +213,15 @@ Operating conditions
    * - supply ramp
      - 0 to vcc in 100 ns or slower
      - see Power-up
+   * - lead on vss
+     - at most 0.3 nH
+     - see Ground leads
+   * - lead on vss_rf, beyond Le
+     - at most 0.1 nH
+     - see Ground leads
+   * - leads on vcc and vcc_steer
+     - vcc 0.3 to 1.5 nH, vcc_steer 1 nH
+     - the package bench's cases
    * - corners
      - tt, slow_cold, slow_hot, fast_cold, fast_hot
      - slow corners at 1.9 V take the kit's worst-case HBT, resistor and MIM
@@ -214,7 +245,7 @@ that gives Q = 10 at 2.44 GHz.
      - 8.13
      - none, Cin blocks it
    * - Le
-     - emit and gnd
+     - emit and vss_rf
      - 0.37
      - 0.57
      - Q1's emitter current
@@ -226,10 +257,58 @@ that gives Q = 10 at 2.44 GHz.
 
 The coils' own capacitance and the wiring from the core's pins to the coils
 are not in the simulated figures. Nor is a pad, its ESD protection or a bond
-wire at rfin, rfout or gnd. The core's netlist holds no ESD protection.
+wire at rfin or rfout. The core's netlist holds no ESD protection.
 
-The ibias pin sits near one Vbe above ground. Its voltage at each corner,
-with the supply current and the mirror ratio at the same point:
+Ground leads
+~~~~~~~~~~~~
+
+Each ground pin needs its own lead, and the rows hold with at most 0.1 nH on
+vss_rf beyond Le and 0.3 nH on vss. These are the cases of the package
+bench's rows, which the sign-off run reads at every corner with a vcc lead of
+0.3 to 1.5 nH and a 1 nH vcc_steer lead, in both modes (Specification at
+every corner, the rows headed package, 0.3 nH vss lead and 0.1 nH on
+vss_rf).
+
+A longer ground lead takes K below 1. The table comes from a scratch copy of
+the package deck, outside the make targets, with 1 nH on vcc and on
+vcc_steer and 0.1 ohm per nH on every lead, in both modes at the five
+corners (extracted core, fulnar_step as its schematic, lumped coils). Each
+figure is the worst over the corners and both modes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lead on vss_rf beyond Le
+     - lead on vss
+     - least K, 0.1 to 10 GHz
+     - worst S11, 2.40 to 2.48 GHz
+     - least low-gain S21 at 2.44 GHz
+   * - 0.1 nH
+     - 0.3 nH
+     - 2.54 at 10 GHz (fast_cold, high gain)
+     - -9.47 dB (fast_cold, low gain)
+     - 1.07 dB (slow_hot)
+   * - 0.3 nH
+     - 0.3 nH
+     - 0.999 at 10 GHz (fast_cold, high gain)
+     - -6.55 dB (fast_cold, low gain)
+     - -0.36 dB (slow_hot)
+   * - 0.5 nH
+     - 0.3 nH
+     - 0.077 at 10 GHz (slow_cold, low gain), 0.36 at 4.57 GHz (fast_cold,
+       high gain)
+     - -4.55 dB (fast_cold, low gain)
+     - -1.72 dB (slow_hot)
+   * - none
+     - 1 nH
+     - 0.62 at 0.55 GHz (fast_cold, high gain)
+     - -10.75 dB (fast_cold, low gain)
+     - 2.03 dB (slow_hot)
+
+The ibias pin sits a little above one Vbe, 0.74 to 0.91 V above vss over the
+corners, which sets the compliance that the reference source needs. Its
+voltage at each corner, with the supply current and the mirror ratio at the
+same point:
 
 .. include:: datasheet_tables.rst
    :start-after: .. part: operating-point
@@ -238,9 +317,10 @@ with the supply current and the mirror ratio at the same point:
 Power-up
 ~~~~~~~~
 
-The function bench ramps vcc from 0 to its value in 100 ns with the
-reference off, then steps the reference on in 10 ns, 200 ns after vcc is up.
-Every row of the table below holds after that sequence. A supply that rises
+The function bench ramps vcc, vcc_steer and vdd_lv from 0 to their values in
+100 ns with the reference off and rst_n held low until 200 ns, then steps the
+reference on in 10 ns, 300 ns after vcc is up. Every row of the table below
+holds after that sequence. A supply that rises
 much faster puts up to 2 V across the cascode for a few ns while vb2 catches
 up (Design notes, Power-up). With vcc up and the reference off, every HBT's
 Vce stays within the limit of the vce_dc row, which takes the higher of the
@@ -251,7 +331,10 @@ Supply current
 --------------
 
 The supply current includes the 100 uA reference when it is drawn from vcc.
-Its spread comes mostly from the mirror's mismatch, which moves Ic1.
+Its spread comes mostly from the mirror's mismatch, which moves Ic1. The
+power counts vcc, vcc_steer and vdd_lv. In high gain vcc_steer draws 0.07 uA
+(fast_cold) to 17.5 uA (slow_hot), the off steering cascode's leakage, and
+vdd_lv less than 0.01 uA (function bench of the sign-off run, every corner).
 
 The 20 fixed-seed mismatch samples of the sign-off run's power row, at tt:
 
@@ -260,8 +343,10 @@ The 20 fixed-seed mismatch samples of the sign-off run's power row, at tt:
    :end-before: .. end: supply-current
 
 A larger set, from ``make mismatch`` (the function bench at tt, 2.0 V, with
-200 fixed-seed mismatch samples, extracted core, lumped coils; Design notes,
-Mismatch):
+200 fixed-seed mismatch samples, extracted core, lumped coils, fulnar_step as
+its schematic; Design notes, Mismatch). It ran with the detector before
+Roffset and without the detector HBTs' self-heating, neither of which touches
+the core:
 
 .. list-table::
    :header-rows: 1
@@ -272,23 +357,23 @@ Mismatch):
      - least
      - greatest
    * - supply power (mW)
-     - 8.66
-     - 0.32
-     - 7.95
+     - 9.04
+     - 0.13
+     - 8.67
      - 9.53
    * - supply current (mA)
-     - 4.33
-     - 0.16
-     - 3.98
+     - 4.52
+     - 0.07
+     - 4.34
      - 4.77
    * - Ic1 / Iref
-     - 40.24
-     - 1.60
-     - 36.68
-     - 44.61
+     - 40.37
+     - 0.65
+     - 38.52
+     - 42.72
 
-The current is the power over 2.0 V. We expect 4.3 mA typical, and 3.8 to
-4.8 mA (mean plus or minus three sigma) at tt.
+The current is the power over 2.0 V. We expect 4.5 mA typical, and 4.3 to
+4.7 mA (mean plus or minus three sigma) at tt.
 
 Specification at every corner
 -----------------------------
@@ -323,47 +408,44 @@ and its status. A failed record is drawn as far as it goes and marked failed.
    :start-after: .. part: curves
    :end-before: .. end: curves
 
+Supply rejection is the ripple at rfout over the ripple at the vcc pin, with
+vcc fed through 1 ohm. The supply damping in fulnar_step (40 pF behind 2 ohm)
+loads the pin near the band, so that the pin's ripple lies 2.5 to 3.0 dB
+below the source's at 2.44 GHz. Referred to the source behind the 1 ohm, the
+ripple at rfout reads -7.4 to -8.1 dB there (a scratch copy of the psrr deck
+at the five corners, outside the make targets).
+
 Large signals
 ~~~~~~~~~~~~~
 
-The gain compresses more gently than a cubic of the two-tone IIP3 would
-(which puts P1dB near -16.5 dBm at tt), because the mean cascode current
-rises with drive, from 4.0 mA at -40 dBm to 8.4 mA at -12 dBm and 13.1 mA at
--6 dBm, and the supply current with it (4.3, 8.8 and 13.8 mA). Above about
--8 dBm the output stays near 9.0 dBm at tt and 9.35 dBm at fast_hot. These
-currents come from copies of the compression deck at tt with the currents
-probed (extracted core, lumped coils), outside the make targets.
+The compression records (``make compression``, tt and fast_hot) drive one
+2.44 GHz tone with rst_n held low. Reset clears the controller's hold, so lo
+follows the detector's flag alone in these runs. The amplifier stays in high
+gain up to -24 dBm at tt and -22 dBm at fast_hot. Its gain falls from
+18.31 dB at -40 dBm to 17.97 dB at -24 dBm at tt, and from 17.79 to 17.40 dB
+at -22 dBm at fast_hot, so high gain's input P1dB lies above the detector's
+set level. From -22 dBm at tt and -20 dBm at fast_hot the detector sets,
+clears in low gain and sets again. The gain then moves between the bench's two
+windows (12.61 and 13.74 dB at -22 dBm, tt), or the run stops on a timestep
+too small in Q2. Both records are failed from there and give no compression
+point, since the gain crosses its 1 dB and 3 dB levels across failed runs.
+The runs above that whose two windows agree read low gain, 5.3 dB at -16 dBm
+and 0.9 dB at -8 dBm at fast_hot. In operation the controller's hold keeps
+low gain for the hold time (Gain step and overload protection). A compression
+bench for that case is not built yet (signoff/pending).
+
+The intermodulation records fit their lines from -45 to -39 dBm a tone, with
+IIP3 -7.78 dBm at tt and -7.93 dBm at fast_hot. From -28 dBm a tone at tt and
+-27 dBm at fast_hot the runs read 2 dB less gain and far stronger products,
+which we take for the detector setting on the two tones' combined peak. The
+runs do not record the flag.
 
 The specification's Vce row is judged in the two-tone test at -35 dBm per
-tone, where no HBT's Vce passes 1.3 V. With one 2.44 GHz tone the cascode Q2
-is the HBT that reaches 1.6 V first:
-
-.. list-table::
-   :header-rows: 1
-
-   * - input (dBm)
-     - Q2 Vce peak, tt (V)
-     - Q2 Vce peak, fast_cold (V)
-     - Q1 Vce peak, tt (V)
-   * - -25
-     - 1.27
-     - 1.42 (at -24 dBm)
-     - 0.94
-   * - -20
-     - 1.41
-     - 1.59
-     - 0.96
-   * - -15
-     - 1.64
-     - 1.71 (at -18 dBm)
-     - 0.99
-
-Q2 reaches 1.6 V near -16 dBm at tt and near -20 dBm at fast_cold, the corner
-of the highest two-tone Vce peak. We therefore rate fulnar for inputs up to
--20 dBm. These peaks come from copies of the compression deck with the
-HBT terminals probed (signoff sim benches/linearity.toml compression at tt and
-fast_cold, extracted core, lumped coils), outside the make targets. The other
-corners were not run.
+tone, where no HBT's Vce passes 1.31 V. For a blocker that arrives over
+100 ns or longer the protection takes low gain before any HBT reaches 1.6 V.
+The gain step's rows give the highest Vce of any HBT as a -10 dBm blocker
+ramps in (1.53 V at fast_cold) and under it in low gain (1.41 V at
+fast_cold). Blockers above -10 dBm were not run.
 
 Gain step and overload protection
 ---------------------------------
@@ -371,52 +453,48 @@ Gain step and overload protection
 In low gain a steering cascode, five times Q2's area, takes 5/6 of Q1's
 current into vcc_steer, and the gain falls by about 15 dB. The input match and
 the current drawn stay as in high gain. gain_lo asks for low gain, and the
-overload detector takes it at once when a blocker passes its threshold,
-which lies between a -30 dBm wanted tone (never a trip) and the level at which
-Q2 would reach 1.5 V. The controller releases it
-one hold time after the blocker has gone, counted on clk. Without a clock a
-tripped amplifier stays in low gain. The rows of the gain step are met at tt
-but for the wanted gain under a blocker and the ground lead. At fast_cold Q2
-reaches 1.66 to 1.69 V while a blocker ramps in before the protection trips,
-and at slow_cold high gain returns 1.04 clocks after the hold. Mismatch and
-the drawing of the gain step come next, and signoff/pending lists every row
-not yet met with its figure.
+overload detector takes it at once when a blocker passes its set level, which
+lies between a -30 dBm wanted tone (never a trip) and the level at which Q2
+would reach 1.5 V. The controller releases it one hold time after the blocker
+has gone, counted on clk. Without a clock a tripped amplifier stays in low
+gain.
 
-At tt, from the ``signoff run signoff/fulnar.toml`` of the gain step's
-commit, extracted core, fulnar_step as its schematic with estimated wire
-loads:
+Every row of the gain step is in the table under Specification at every
+corner, from the sign-off run. All are met at every corner but the low-gain
+IIP3, a stretch row that gates nothing.
 
-.. list-table::
-   :header-rows: 1
+The protection's rows are read under these conditions, and hold only there:
 
-   * - item
-     - figure at tt
-   * - low-gain S21, S11, S22 at 2.44 GHz and over the band
-     - 3.50 dB, -16.37 dB, -19.82 dB
-   * - step, high-gain less low-gain S21
-     - 14.76 dB
-   * - low-gain NF
-     - 5.39 dB
-   * - low-gain IIP3, -20 dBm a tone
-     - -5.72 dBm
-   * - wanted tone's gain under a -10 dBm blocker in low gain
-     - 1.43 dB above its gain alone (the row allows 1 dB)
-   * - blocker ramped in over 100 ns in high gain
-     - low gain taken at -19.0 dBm of the ramp, no toggle, high gain back 0.01
-       clocks after the 1 us hold, Vce at most 1.58 V
-   * - gain_lo changed either way, with or without the blocker
-     - within 1 dB of the final gain in 0.06 us, Vce at most 1.55 V
-   * - high-gain NF with the step in place
-     - 1.398 dB (1.376 dB before the step)
+- The detector's clear level is read in high gain with lo held low.
+- The toggle row counts changes of gain while a -10 dBm blocker lasts.
+- Vce as a blocker arrives in high gain is read on a -10 dBm blocker ramped
+  in over 100 ns.
+
+Two cases outside them fail:
+
+- In low gain the detector clears at a higher level than in high gain, at
+  fast_cold above the blocker that tripped it. A blocker held near the set
+  level then returns high gain for a moment at the end of every hold, before
+  the protection trips again. At fast_cold a 2.44 GHz blocker ramped in over
+  100 ns and held at -24.8 or -24.4 dBm sets the detector at 151 and 147 ns.
+  The detector clears 2.4 ns later in low gain with the blocker still there,
+  high gain returns at the end of the hold, and the detector sets again 42
+  and 15 ns after that, once every hold for as long as the blocker lasts (a scratch copy of the overload deck, 32 MHz clock, 32-clock hold,
+  outside the make targets). The other corners were not run with a held
+  blocker.
+- A blocker switched on much faster than 100 ns takes Q2 past 1.6 V before the
+  protection acts. A -10 dBm blocker at 2.40 GHz switched on in 1 ns takes Q2
+  to 2.49 V at fast_cold and 2.11 V at tt. Q2 stays above 1.6 V for 4.2 ns at
+  fast_cold and 4.6 ns at tt, and the overload output rises 3.9 to 4.4 ns
+  after the blocker starts (a scratch copy of the overload deck, outside the
+  make targets).
 
 Hold rst_n low until vdd_lv is up. With rst_n high and vdd_lv up the
 controller's flops start unknown in simulation, and a real controller starts
 in either state.
 
-Package leads: with a vcc lead of 0.3 to 1.5 nH and a 1 nH vcc_steer lead,
-K stays above 19 and S21 within 0.34 dB of an ideal supply (package bench,
-tt). Keep the ground lead short: 0.3 nH of ground lead, shared by the input
-and the output, takes K below 1 with a vcc lead at tt. This is pending.
+The package's leads and the ground leads that the rows hold with are under
+Operating conditions, Ground leads.
 
 Model against simulation
 ------------------------

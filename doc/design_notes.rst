@@ -189,29 +189,30 @@ Layout
 
 .. image:: fulnar_core_layout.png
 
-The core is 328 um by 214 um (70,200 um2). The picture is made by
+The core is 328 um by 219 um (71,822 um2). The picture is made by
 ``make picture`` from the built GDS.
 
 - The twelve Q1 instances and the three Qref instances stand in one row at a
   24 um pitch, all in one orientation, with Qref in the middle. The mirror
   then sees the gradient and temperature of the amplifier it biases.
-- Rb and Rref are rppd, 0.5 um wide and upright, side by side. Rref is four
-  equal 59 um segments. The divider is eight equal rsil units.
+- Rb and Rref are rppd, 0.5 um wide and upright, side by side. Rref is
+  sixteen equal 73.9 um segments. The divider is eight equal rsil units.
 - MIMs over 30 um a side are arrays of equal units, since Magic's generator
   stops there. LVS merges them.
-- One ground net taps the substrate through two ptap rows along the HBT row
-  and a strip down the left edge.
-- Every port and the probed nets base, mid, vb2 and refe are labelled on metal
-  in the top cell.
+- vss taps the substrate through two ptap rows along the HBT row and a strip
+  down the left edge. vss_rf, the bottom plates of Cb2 along its top edge,
+  holds no substrate tie.
+- Every port and the probed nets base and refe are labelled on metal in the
+  top cell.
 
 ``signoff run signoff/fulnar_core.toml`` passes DRC (kit deck, zero errors),
 LVS, extraction and the mirror row at every corner. The mirror row's bench
 (benches/core.sp) powers the core up alone with its coil terminals returned to
-vcc and gnd, and reads Ic1 / Iref of 42.23 at tt, 42.67 at slow_cold, 39.68 at
-slow_hot, 43.20 at fast_cold and 42.48 at fast_hot against 36 to 44 (extracted,
-same run). It reads about 5 percent above the amplifier's figure because emit
-returns straight to gnd, without the 0.57 ohm of Le that Rqe is sized to
-match.
+vcc and gnd, and reads Ic1 / Iref of 41.29 at tt, 41.44 at slow_cold, 38.30 at
+slow_hot, 42.86 at fast_cold and 42.18 at fast_hot against 36 to 44 (extracted,
+the clean-clone sign-off run of c65efe5). It reads 1 to 6 percent above the
+amplifier's figure because emit returns straight to gnd, without the 0.57 ohm
+of Le that Rqe is sized to match.
 ``make rules`` measures two of the kit's rules on the same GDS:
 
 .. list-table::
@@ -224,7 +225,7 @@ match.
      - 2.10 um worst, 16 N+ areas
      - 0
    * - wide-line space, Metal1 to Metal5 and TopMetal2
-     - 0.60 um on Metal5 beside lines over 10 um (18 pairs), 1.00 um on
+     - 0.60 um on Metal5 beside lines over 10 um (19 pairs), 1.00 um on
        Metal4 (1 pair)
      - 0
 
@@ -635,29 +636,35 @@ Small-signal records
 (benches/smallsignal.toml, extracted core, coils lumped, outside CI).
 
 From 1 to 4 GHz (``make sweep``, tt, slow_hot and fast_cold), S21 peaks below
-the band: 18.62 dB at 2.20 GHz at tt, 0.30 dB above its 2.44 GHz value, and
-17.22 dB at 2.11 GHz at slow_hot. The output match's Q near 2 keeps the -3 dB
-band wide, 1.58 to 3.12 GHz at tt. S11 is below -10 dB from 2.06 to 2.99 GHz
-at tt, 1.98 to 2.73 GHz at slow_hot and 2.19 to 3.32 GHz at fast_cold, so the
-2.40 to 2.48 GHz band keeps at least 0.21 GHz to either edge. S21 and NF at
+the band: 18.54 dB at 2.23 GHz at tt, 0.22 dB above its 2.44 GHz value, and
+16.90 dB at 2.14 GHz at slow_hot. The output match's Q near 2 keeps the -3 dB
+band wide, 1.59 to 3.15 GHz at tt. S11 is below -10 dB from 2.09 to 3.03 GHz
+at tt, 2.01 to 2.75 GHz at slow_hot and 2.24 to 3.37 GHz at fast_cold, so the
+2.40 to 2.48 GHz band keeps at least 0.16 GHz to either edge. S21 and NF at
 2.44 GHz equal the sparam and noise benches' figures at each corner within
-0.0001 dB.
+0.0001 dB. The record runs those two benches as spot_sparam and spot_noise,
+since under their own names a row set at tt (nf_with_step) fails the run at
+slow_hot.
 
 Supply ripple reaches rfout through Lc and Cout (``make psrr``, vcc through
 1 ohm). Taken against the ripple at the vcc pin, it is -71 dB at 1 MHz and
 rises 20 dB a decade to -31 dB at 100 MHz, as Cout into 50 ohm predicts
 (20 log10(omega Cout 50 ohm) = -71.4 dB at 1 MHz). Near the tank it is almost
-passed: -4.85 dB at 2.44 GHz at tt, and -3.9 dB at 2.0 GHz at the slow
-corners, the least rejection on the curve. Cdec does not change the figure at
-the pin. It only loads the source, by about 0.2 dB at 2.44 GHz.
+passed: -5.06 dB at 2.44 GHz at tt, and -4.2 dB at 2.0 GHz at the slow
+corners, the least rejection on the curve. The supply damping in fulnar_step
+(40 pF behind 2 ohm) loads the pin near the band, so that the pin's ripple
+lies 2.5 to 3.0 dB below the source's at 2.44 GHz (a scratch copy of the psrr
+deck at the five corners). Against the source the ripple at rfout is -7.4 to
+-8.1 dB there.
 
 Linearity
 ---------
 
 ``make compression`` and ``make intermod`` (outside CI) sweep the input power
 at tt and at fast_hot, the corner of least IIP3, on the extracted core with
-the coils lumped at Q = 10. Their records are doc/data/compression_CORNER.csv
-and doc/data/intermod_CORNER.csv.
+the coils lumped at Q = 10 and fulnar_step as its schematic. Their records
+are doc/data/compression_CORNER.csv and doc/data/intermod_CORNER.csv. Both
+benches hold rst_n low, so lo follows the detector's flag alone.
 
 .. list-table::
    :header-rows: 1
@@ -666,46 +673,38 @@ and doc/data/intermod_CORNER.csv.
      - tt
      - fast_hot
    * - small-signal gain at -40 dBm (dB)
-     - 18.32
-     - 17.81
-   * - input P1dB (dBm)
-     - -12.69
-     - -10.58
-   * - input power at 3 dB compression (dBm)
-     - -6.47
-     - -5.53
+     - 18.31
+     - 17.79
+   * - gain at the last high-gain point (dB)
+     - 17.97 at -24 dBm
+     - 17.40 at -22 dBm
    * - fundamental slope, -45 to -39 dBm per tone
-     - 1.000
-     - 1.001
+     - 0.998
+     - 0.999
    * - IM3 slope, -45 to -39 dBm per tone
-     - 3.001
-     - 2.994
+     - 3.013
+     - 3.005
    * - IIP3 from the fitted lines (dBm)
-     - -7.00
-     - -7.29
+     - -7.78
+     - -7.93
    * - IIP3 of the two-tone bench at -35 dBm (dBm)
-     - -6.91
-     - -7.33
+     - -7.49
+     - -7.76
 
-- IM3 is the larger product, which is the one at 2.38 GHz at every point. It
-  stands 4 to 5 dB above the one at 2.50 GHz at tt and 2.3 dB above it at
-  fast_hot. We have not traced the asymmetry.
-- Each point's own IIP3 stays within 0.03 dB from -45 to -39 dBm and rises
-  from -37 dBm, by 0.9 dB at -25 dBm (tt). A fit up to -35 dBm reads IIP3
-  0.2 dB higher, since the lines meet 32 dB beyond the range.
-- The gain compresses more gently than a cubic of the two-tone IIP3, which
-  would put P1dB at -16.5 dBm at tt. The mean cascode current rises with
-  drive, from 4.0 mA at -40 dBm to 8.4 mA at -12 dBm and 13.1 mA at -6 dBm
-  (tt, scratch copies of the compression deck with the currents probed), and
-  the higher gm holds the gain up.
-- Above about -8 dBm the gain falls about 1 dB per dB. Q1's Vce falls to
-  0.08 V at the trough at -6 dBm, and the output stays near 9.0 dBm (tt) and
-  9.35 dBm (fast_hot) from -5 to -3 dBm.
-- Q2 is the first HBT to reach the 1.6 V Vce limit with one tone: 1.41 V at
-  -20 dBm and 1.64 V at -15 dBm at tt, and 1.59 V at -20 dBm and 1.71 V at
-  -18 dBm at fast_cold. Q1 stays below 1.02 V. (Scratch copies of the
-  compression deck with the HBT terminals probed, extracted core.) The
-  datasheet rates the input up to -20 dBm.
+- The compression records are failed from -22 dBm at tt and -20 dBm at
+  fast_hot, where the detector sets and clears within the run (Design
+  failures, Compression records fail above the set level). They give no P1dB,
+  since the gain crosses its 1 dB level across the failed runs.
+- From -28 dBm a tone at tt and -27 dBm at fast_hot the intermodulation runs
+  read 2 dB less gain and products some 15 dB stronger, each point's IIP3
+  near -22 dBm. We take it for the detector setting on the two tones' combined
+  peak, 6 dB above each tone. The runs do not record the flag. The fit from
+  -45 to -39 dBm lies well below it.
+- IM3 is the larger product, which is the one at 2.38 GHz at every point up
+  to -29 dBm. It stands 3.7 to 3.9 dB above the one at 2.50 GHz at tt and 1.9
+  to 2.0 dB at fast_hot from -45 to -39 dBm. We have not traced the asymmetry.
+- Each point's own IIP3 stays within 0.07 dB from -45 to -39 dBm at both
+  corners.
 
 Noise and gain model
 --------------------
@@ -1982,6 +1981,23 @@ Detector run stopped in two samples
    with a timestep too small in Q1. Gear integration ran them, with the
    nominal levels within 0.05 dB of the trapezoidal run.
 
+Detector clears in low gain
+   At fast_cold a 2.44 GHz blocker ramped in over 100 ns and held at -24.8 or
+   -24.4 dBm sets the detector, which clears 2.4 ns later in low gain with the
+   blocker still there. High gain returns at the end of every hold, for 42 and
+   15 ns, before the detector sets again (a scratch copy of the overload
+   deck). The detector bench reads its clear level in high gain with lo held
+   low, and the overload bench's blocker is -10 dBm, so neither saw it. It is
+   not fixed. The README and the datasheet state it beside the protection's
+   rows.
+
+Compression records fail above the set level
+   make compression holds rst_n low, which clears the controller's hold, so lo
+   follows the detector's flag alone. From -22 dBm the flag sets and clears
+   within the run, the gain moves between the bench's two windows, and some
+   runs stop on a timestep too small in Q2. The records are failed from
+   -22 dBm at tt and -20 dBm at fast_hot and stand in signoff/pending.
+
 Layout traps
    - Magic's device generator lost the first instance when no box was drawn,
      and does not put an array's lower-left corner at the box, so each device
@@ -2037,6 +2053,8 @@ Not run yet
 - The gain step at the crossings other than mos_sf_cold.
 - The detector bench at slow_cold, slow_hot and fast_hot outside the sign-off
   run.
+- A blocker held near the set level at corners other than fast_cold, and a
+  blocker switched on in 1 ns at corners other than tt and fast_cold.
 - The controller's flow script on the kit's OpenROAD flow.
 - The detector's HBTs are probed in the blocker, overload and mode-change
   benches. The two-tone and function benches probe Q1, Q2, Q2d and Qref.

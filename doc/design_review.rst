@@ -11,7 +11,8 @@ cases 13 to 18, and the first extraction case 19. Cases 20 to 22 are faults foun
 in the noise model's assumptions while it was built. A review of the gain-step
 plan, by hand calculation against the design as built, found cases 23 to 27,
 and the gain step's benches cases 28 to 30. A review of the gain step's first
-cut, its waveforms and its benches found cases 31 to 38.
+cut, its waveforms and its benches found cases 31 to 38, and a reading of the
+README and the datasheet against the circuit case 39.
 
 No limit was eased for any fix.
 
@@ -353,3 +354,11 @@ Findings
      - tests/test_overload.py, test_blocker.py, test_modechange.py,
        test_probes.py, test_step.py, test_loopgain.py, test_loopbench.py,
        test_rtlbench.py, test_package.py
+   * - 39
+     - The datasheet described an older circuit, and no document gave the
+       ground leads or the protection's test conditions under which the rows
+       hold.
+     - medium
+     - Datasheet regenerated from the current runs. Ground leads and the
+       protection's failing cases stated beside the rows.
+     - make datasheet, outside CI. No check reads the text.

@@ -223,7 +223,8 @@ def read_record(path, columns, corner=None, figures=()):
 
 # SIGN-OFF VALUES
 
-WHERE = re.compile(r"^(\w+)(?: sample (\d+))?$")
+# A corner, then a mismatch sample, then the bench's settings such as gain_lo=1
+WHERE = re.compile(r"^(\w+)(?: sample (\d+))?((?: \w+=[^\s=]+)*)$")
 VALUE_HEADER = "row,where,value,unit,netlist"
 
 
@@ -255,7 +256,8 @@ def read_values(path):
         row, where, text, unit, netlist = (text.strip() for text in fields)
         found = WHERE.match(where)
         if not row or not found or not netlist:
-            raise DataError(f"{path} line {line_number} is not 'row,corner[ sample N],value,unit,netlist'")
+            raise DataError(f"{path} line {line_number} is not "
+                            "'row,corner[ sample N][ name=value ...],value,unit,netlist'")
         try:
             value = number(text)
         except ValueError:
@@ -542,9 +544,12 @@ def view(run, spec, netlist):
     return netlist
 
 
-def row_status(run, spec, measured=True):
+def row_status(run, spec, measured=True, least=None):
     items = {item.get("name"): item for item in run.report["checks"]["spec"]["items"]}
     item = items.get(spec.name)
+    # signoff judges a stretch row only in a note, so its worst value is held against the limit here
+    if item is None and spec.stretch and least is not None:
+        return ("met" if margin(spec, least.value) >= 0 else "missed") + " (stretch)"
     if item is None:
         return "not in the report"
     text = {"pass": "met", "fail": "unmet"}.get(item.get("status"), item.get("status", "unknown"))
@@ -564,7 +569,9 @@ def corner_cell(spec, values):
         return fixed(values[0].value)
     least = min(values, key=lambda value: value.value)
     greatest = max(values, key=lambda value: value.value)
-    return f"{fixed(least.value)} to {fixed(greatest.value)} ({len(values)} samples)"
+    # Several values at a corner are mismatch samples, or runs at the bench's settings
+    kind = "samples" if all(value.sample for value in values) else "runs"
+    return f"{fixed(least.value)} to {fixed(greatest.value)} ({len(values)} {kind})"
 
 
 def spec_rows(run):
@@ -586,10 +593,11 @@ def spec_rows(run):
             views = sorted({view(run, spec, value.netlist) for value in values})
             worst_text, where = fixed(least.value), least.where
         else:
+            least = None
             views = ["model"] if spec.figure.startswith("model.") else []
             worst_text, where = "", ""
         rows.append([escape(spec.about), limit_text(spec), escape(spec.unit)] + cells
-                    + [worst_text, escape(where), ", ".join(views), escape(row_status(run, spec, bool(values)))])
+                    + [worst_text, escape(where), ", ".join(views), escape(row_status(run, spec, bool(values), least))])
     return rows
 
 
@@ -803,7 +811,8 @@ def curves(sheet, data, out, root):
             ("datasheet_intermod.png", "Output per tone and IM3 against input power per tone, tones at 2.42 "
              "and 2.46 GHz, with the record's fitted lines and their intercept", plot_intermod)]),
         ("Supply rejection", corner_files("psrr", PSRR_CORNERS), PSRR_COLUMNS, (), [
-            ("datasheet_psrr.png", "Ripple at rfout over ripple at vcc", plot_psrr)]),
+            ("datasheet_psrr.png", "Ripple at rfout over ripple at the vcc pin, vcc fed through 1 ohm",
+             plot_psrr)]),
     )
     for title, names, columns, figures, pictures in sections:
         sheet.add([title, "~" * len(title), ""])
@@ -831,7 +840,7 @@ def curves(sheet, data, out, root):
     layout = Path(root) / LAYOUT_PICTURE
     if layout.is_file():
         sheet.add([f".. figure:: {os.path.relpath(layout, Path(out))}", "",
-                   "   The drawn core, 328 um by 214 um (make picture from the built GDS)", ""])
+                   "   The drawn core (make picture from the built GDS)", ""])
     else:
         sheet.problem(f"{LAYOUT_PICTURE} is missing")
     sheet.add(end("curves"))
@@ -965,8 +974,8 @@ def plot_intermod(path, records):
 
 
 def plot_psrr(path, records):
-    plot_by_corner(path, records, "freq_hz", "psrr_db", "frequency (Hz)", "ripple at rfout over ripple at vcc (dB)",
-                   "Supply rejection", logx=True)
+    plot_by_corner(path, records, "freq_hz", "psrr_db", "frequency (Hz)",
+                   "ripple at rfout over ripple at the vcc pin (dB)", "Supply rejection", logx=True)
 
 
 def plot_model_ic(path, sweep, points):

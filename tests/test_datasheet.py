@@ -202,6 +202,44 @@ def test_garbled_values_fail(tmp_path, old, new, message):
         read_values(path)
 
 
+SETTINGS = """row,where,value,unit,netlist
+settle,tt blocker=0,0.06,us,schematic
+settle,tt blocker=1,0.05,us,schematic
+settle,fast_cold blocker=1,0.05,us,schematic
+settle,fast_cold blocker=0,0.07,us,schematic
+iip3,slow_hot gain_lo=1 pin_dbm=-20,-8.54,dBm,schematic
+clear,fast_cold sample 15,-27.53,dBm,schematic
+"""
+
+
+def test_values_with_settings(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(SETTINGS)
+    values = read_values(path)
+    assert [(value.corner, value.sample, value.where) for value in values] == [
+        ("tt", 0, "tt blocker=0"), ("tt", 0, "tt blocker=1"), ("fast_cold", 0, "fast_cold blocker=1"),
+        ("fast_cold", 0, "fast_cold blocker=0"), ("slow_hot", 0, "slow_hot gain_lo=1 pin_dbm=-20"),
+        ("fast_cold", 15, "fast_cold sample 15")]
+
+
+@pytest.mark.parametrize("where", ["tt gain_lo", "tt gain_lo==1", "tt blocker=1 sample 2", "tt  blocker=1"])
+def test_garbled_settings_fail(tmp_path, where):
+    path = tmp_path / "values.csv"
+    path.write_text(f"row,where,value,unit,netlist\nsettle,{where},0.06,us,schematic\n")
+    with pytest.raises(DataError, match="line 2 is not 'row,corner"):
+        read_values(path)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_corner_cell_of_runs_at_settings(tmp_path, order):
+    path = tmp_path / "values.csv"
+    path.write_text(SETTINGS)
+    values = read_values(path)
+    tt = [values[index] for index in order]
+    assert datasheet.corner_cell(spec(high=0.5), tt) == "0.05000 to 0.06000 (2 runs)"
+    assert datasheet.corner_cell(spec(high=0.5), [values[0]]) == "0.06000"
+
+
 def test_values_without_rows_fail(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\n")
@@ -277,6 +315,28 @@ def test_row_table():
     assert rows["Ic1 / Iref"][6:8] == ["43.20", "fast\\_cold"]
     assert rows["model NF against ngspice"][3:] == [
         "", "", "", "", "", "model", "not measured, open: the model is not built yet"]
+
+
+@pytest.mark.parametrize("value, status", [(-8.5, "missed (stretch)"), (0.5, "met (stretch)"),
+                                           (0.0, "met (stretch)")])
+def test_stretch_row_is_held_against_its_limit(value, status):
+    stretch = Spec("iip3_stretch", "twotone.iip3", "a stretch row", "dBm", 0, math.inf, True, [], 0)
+    least = Value("iip3_stretch", "tt", "tt", 0, value, "dBm", "schematic")
+    assert datasheet.row_status(run(), stretch, True, least) == status
+
+
+def test_stretch_row_of_an_upper_limit():
+    stretch = Spec("nf_stretch", "noise.nf", "a stretch row", "dB", -math.inf, 2.8, True, [], 0)
+    high = Value("nf_stretch", "tt", "tt", 0, 3.1, "dB", "schematic")
+    low = Value("nf_stretch", "tt", "tt", 0, 1.3, "dB", "schematic")
+    assert datasheet.row_status(run(), stretch, True, high) == "missed (stretch)"
+    assert datasheet.row_status(run(), stretch, True, low) == "met (stretch)"
+
+
+def test_row_missing_from_the_report_says_so():
+    plain = Spec("absent", "bench.figure", "a row", "dB", 0, math.inf, False, [], 0)
+    least = Value("absent", "tt", "tt", 0, 1.0, "dB", "schematic")
+    assert datasheet.row_status(run(), plain, True, least) == "not in the report"
 
 
 def test_row_table_without_layout_says_schematic():

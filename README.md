@@ -40,8 +40,8 @@ The transistors, resistors and capacitors of the amplifier form the core (xschem
 | rfin | input | RF input, 50 ohm, DC blocked inside |
 | rfout | output | RF output, 50 ohm, DC blocked inside |
 | vcc | supply | 1.9 to 2.1 V |
-| vss | ground | substrate and every return but vss_rf's, its own lead |
-| vss_rf | ground | return of Le, of the cascode bases' MIMs (Cb2, Cb2d) and of the detector, its own lead |
+| vss | ground | substrate and every return but vss_rf's, its own lead of at most 0.3 nH |
+| vss_rf | ground | return of Le, of the cascode bases' MIMs (Cb2, Cb2d) and of the detector, its own lead of at most 0.1 nH beyond Le |
 | ibias | input | reference current, 100 uA into the pin, pin near one Vbe |
 | vcc_steer | supply | return of the steered current in low gain, at vcc on the board, its own lead |
 | vdd_lv | supply | 1.08 to 1.32 V logic supply, leakage only |
@@ -51,13 +51,15 @@ The transistors, resistors and capacitors of the amplifier form the core (xschem
 | hold_sel1, hold_sel0 | input | hold of 1, 4, 16 or 64 us at 32 MHz (32, 128, 512 or 2048 clocks) |
 | overload | output | high while the protection holds low gain |
 
-The ground pin is vss, since ngspice ties every node named gnd to node 0, and a package lead on it would carry no current in simulation.
+The ground pins are vss and vss_rf, since ngspice ties every node named gnd to node 0, and a package lead on a gnd pin would carry no current in simulation.
 
-The amplifier has two ground pins, each with its own lead on the board. vss_rf joins Q1's emitter (through Le) and the cascode bases' MIMs on one node, so that no ground lead is common to the input loop and the output loop. The design assumes no lead on vss_rf beyond Le.
+The amplifier has two ground pins, each with its own lead on the board. vss_rf joins Q1's emitter (through Le) and the cascode bases' MIMs on one node, so that no ground lead is common to the input loop and the output loop.
+
+The rows hold with at most 0.1 nH on vss_rf beyond Le and 0.3 nH on vss, the package bench's cases. A longer ground lead takes K below 1. In a scratch copy of the package deck with 1 nH on vcc and on vcc_steer and 0.1 ohm per nH on every lead (extracted core, five corners, both modes), the least K is 0.999 with 0.3 nH on vss_rf, 0.077 with 0.5 nH on vss_rf and 0.62 with 1 nH on vss (datasheet, Ground leads).
 
 ## Results
 
-The table comes from the clean-clone CI run of commit 87a529e, `signoff run signoff/fulnar.toml` at the five corners of the locked limits. The core is simulated from its extracted layout (capacitance only), fulnar_step as its schematic with estimated wire loads and the coils as lumped models. Rows with mismatch samples give their least to greatest value. The same run writes this table as build/signoff/fulnar/spec/table.md.
+The table comes from a clean-clone CI run of commit c65efe5, `signoff run signoff/fulnar.toml` at the five corners of the locked limits. The datasheet's tables come from the same run and name commit 2f0c873, whose inputs to the run are those of c65efe5. The core is simulated from its extracted layout (capacitance only), fulnar_step as its schematic with estimated wire loads and the coils as lumped models. Rows with mismatch samples give their least to greatest value. The same run writes this table as build/signoff/fulnar/spec/table.md.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -89,15 +91,15 @@ The table comes from the clean-clone CI run of commit 87a529e, `signoff run sign
 | low-gain IIP3, -20 dBm a tone | at least 0 dBm | -8.19 | -8.32 | -8.54 | -6.75 | -7.58 | missed (stretch) |
 | wanted tone's gain under a -10 dBm blocker, low gain | -1 to 1 dB | 0.106 | -0.510 | -0.550 | 0.891 | 0.819 | met |
 | Vce under the blocker, low gain | at most 1.6 V | 1.23 | 1.30 | 1.09 | 1.41 | 1.30 | met |
-| Vce as a blocker arrives in high gain | at most 1.6 V | 1.43 | 1.45 | 1.33 | 1.53 | 1.44 | met |
-| gain toggles while the blocker lasts | at most 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Vce as a -10 dBm blocker ramps in over 100 ns in high gain | at most 1.6 V | 1.43 | 1.45 | 1.33 | 1.53 | 1.44 | met |
+| gain toggles while a -10 dBm blocker lasts | at most 0 | 0 | 0 | 0 | 0 | 0 | met |
 | high gain back after the blocker, less the hold | -1 to 1 clocks | 0.047 | 0.069 | 0.167 | -0.043 | 0.028 | met |
 | mode change by gain_lo, time to within 1 dB | at most 0.5 us | 0.050 to 0.060 | 0.050 to 0.060 | 0.050 to 0.070 | 0.050 to 0.060 | 0.050 to 0.060 | met |
 | Vce through the mode changes | at most 1.6 V | 1.18 to 1.44 | 1.22 to 1.49 | 1.09 to 1.31 | 1.28 to 1.59 | 1.23 to 1.42 | met |
 | overload trips on a -30 dBm tone in high gain | at most 0 | 0 | 0 | 0 | 0 | 0 | met |
-| detector clear level | at least -30 dBm | -24.73 | -27.09 | -22.82 | -26.62 | -23.25 | met |
+| detector clear level, read in high gain with lo held low | at least -30 dBm | -24.73 | -27.09 | -22.82 | -26.62 | -23.25 | met |
 | Q2's 1.5 V level less the set level | at least 0 dB | 4.31 | 5.10 | 7.33 | 1.96 | 3.27 | met |
-| detector clear level, 20 mismatch samples | at least -30 dBm |  |  |  | -27.53 to -26.11 |  | met |
+| detector clear level in high gain, 20 mismatch samples | at least -30 dBm |  |  |  | -27.53 to -26.11 |  | met |
 | set margin, 20 mismatch samples | at least 0 dB |  |  |  | 1.28 to 2.88 |  | met |
 | high-gain NF with the step, typical | at most 1.48 dB | 1.26 |  |  |  |  | met |
 | package: K with supply leads | above 1 | 37.95 | 36.71 | 64.72 | 16.23 | 33.01 | met |
@@ -118,6 +120,8 @@ The table comes from the clean-clone CI run of commit 87a529e, `signoff run sign
 | controller outputs X or Z | at most 0 | 0 (RTL, no corner) |  |  |  |  | met |
 
 Every row is met at every corner except the low-gain IIP3, a stretch row that gates nothing. High-gain NF at tt is 1.264 dB with the step in place, against 1.376 dB before the step, since Rb at 14 kohm adds less noise than the 2.6 kohm it replaced. The model row compares fulnar/model.py, whose core is the NFmin equation of bipolar noise theory, with ngspice .noise of the whole amplifier at each corner (doc/design_notes.rst, Noise and gain model). signoff labels the rows "schematic" in its own table, because the coils have no layout, although the core in these runs is the extracted one.
+
+The protection's rows hold under the conditions in their names, and two cases outside them fail. In low gain the detector clears at a higher level than in high gain, at fast_cold above the blocker that tripped it, so a blocker held near the set level returns high gain for a moment at the end of every hold before the protection trips again. A blocker switched on much faster than 100 ns takes Q2 past 1.6 V before the protection acts, to 2.49 V at fast_cold for -10 dBm switched on in 1 ns. Both come from scratch copies of the overload deck (datasheet, Gain step and overload protection).
 
 The core alone is signed off by `signoff run signoff/fulnar_core.toml` (DRC, LVS, extraction and its mirror row, Ic1 / Iref from 38.30 to 42.86 over its corners, limit 36 to 44, same CI run).
 
@@ -155,7 +159,7 @@ Outside CI:
 | `make picture` | doc/fulnar_core_layout.png from the built GDS |
 | `make sweep` | S-parameters, K and NF from 1 to 4 GHz at tt, slow_hot and fast_cold, into doc/data/sweep_CORNER.csv (benches/smallsignal.toml) |
 | `make psrr` | supply ripple to rfout from 1 MHz to 10 GHz at every corner, vcc through 1 ohm, into doc/data/psrr_CORNER.csv |
-| `make compression` | gain against input power at 2.44 GHz up to 3 dB compression at tt and fast_hot, into doc/data/compression_CORNER.csv (benches/linearity.toml) |
+| `make compression` | gain against input power at 2.44 GHz from -40 to -3 dBm at tt and fast_hot with rst_n held low, into doc/data/compression_CORNER.csv (benches/linearity.toml). Its records fail from -22 dBm at tt and -20 dBm at fast_hot (signoff/pending) |
 | `make intermod` | two-tone products from -45 to -25 dBm a tone at tt and fast_hot, their slopes and IIP3, into doc/data/intermod_CORNER.csv |
 | `make model-curve` | the model's NFmin against the sizing bench's exact NFmin over current density, and its NF against Q1's current, into doc/data |
 | `make datasheet` | doc/datasheet.rst's pictures and tables from the last sign-off runs and the records in doc/data; runs no simulation and fails while an input is missing |
