@@ -306,7 +306,8 @@ figure is the worst over the corners and both modes.
      - 2.03 dB (slow_hot)
 
 The ibias pin sits a little above one Vbe, 0.74 to 0.91 V above vss over the
-corners, which sets the compliance that the reference source needs. Its
+corners (the table below), which sets the compliance that the reference
+source needs. Its
 voltage at each corner, with the supply current and the mirror ratio at the
 same point:
 
@@ -334,7 +335,8 @@ The supply current includes the 100 uA reference when it is drawn from vcc.
 Its spread comes mostly from the mirror's mismatch, which moves Ic1. The
 power counts vcc, vcc_steer and vdd_lv. In high gain vcc_steer draws 0.07 uA
 (fast_cold) to 17.5 uA (slow_hot), the off steering cascode's leakage, and
-vdd_lv less than 0.01 uA (function bench of the sign-off run, every corner).
+vdd_lv less than 0.01 uA (function bench of the sign-off run, every corner,
+extracted core).
 
 The 20 fixed-seed mismatch samples of the sign-off run's power row, at tt:
 
@@ -413,12 +415,13 @@ vcc fed through 1 ohm. The supply damping in fulnar_step (40 pF behind 2 ohm)
 loads the pin near the band, so that the pin's ripple lies 2.5 to 3.0 dB
 below the source's at 2.44 GHz. Referred to the source behind the 1 ohm, the
 ripple at rfout reads -7.4 to -8.1 dB there (a scratch copy of the psrr deck
-at the five corners, outside the make targets).
+at the five corners, extracted core, outside the make targets).
 
 Large signals
 ~~~~~~~~~~~~~
 
-The compression records (``make compression``, tt and fast_hot) drive one
+The compression records (``make compression``, tt and fast_hot, extracted
+core, lumped coils) drive one
 2.44 GHz tone with rst_n held low. Reset clears the controller's hold, so lo
 follows the detector's flag alone in these runs. The amplifier stays in high
 gain up to -24 dBm at tt and -22 dBm at fast_hot. Its gain falls from
@@ -434,7 +437,8 @@ and 0.9 dB at -8 dBm at fast_hot. In operation the controller's hold keeps
 low gain for the hold time (Gain step and overload protection). A compression
 bench for that case is not built yet (signoff/pending).
 
-The intermodulation records fit their lines from -45 to -39 dBm a tone, with
+The intermodulation records (``make intermod``, extracted core, lumped coils)
+fit their lines from -45 to -39 dBm a tone, with
 IIP3 -7.78 dBm at tt and -7.93 dBm at fast_hot. From -28 dBm a tone at tt and
 -27 dBm at fast_hot the runs read 2 dB less gain and far stronger products,
 which we take for the detector setting on the two tones' combined peak. The
@@ -445,7 +449,8 @@ tone, where no HBT's Vce passes 1.31 V. For a blocker that arrives over
 100 ns or longer the protection takes low gain before any HBT reaches 1.6 V.
 The gain step's rows give the highest Vce of any HBT as a -10 dBm blocker
 ramps in (1.53 V at fast_cold) and under it in low gain (1.41 V at
-fast_cold). Blockers above -10 dBm were not run.
+fast_cold), from the sign-off run on the extracted core. Blockers above
+-10 dBm were not run.
 
 Gain step and overload protection
 ---------------------------------
@@ -480,14 +485,14 @@ Two cases outside them fail:
   The detector clears 2.4 ns later in low gain with the blocker still there,
   high gain returns at the end of the hold, and the detector sets again 42
   and 15 ns after that, once every hold for as long as the blocker lasts (a scratch copy of the overload deck, 32 MHz clock, 32-clock hold,
-  outside the make targets). The other corners were not run with a held
+  extracted core, outside the make targets). The other corners were not run with a held
   blocker.
 - A blocker switched on much faster than 100 ns takes Q2 past 1.6 V before the
   protection acts. A -10 dBm blocker at 2.40 GHz switched on in 1 ns takes Q2
   to 2.49 V at fast_cold and 2.11 V at tt. Q2 stays above 1.6 V for 4.2 ns at
   fast_cold and 4.6 ns at tt, and the overload output rises 3.9 to 4.4 ns
-  after the blocker starts (a scratch copy of the overload deck, outside the
-  make targets).
+  after the blocker starts (a scratch copy of the overload deck, extracted
+  core, outside the make targets).
 
 Hold rst_n low until vdd_lv is up. With rst_n high and vdd_lv up the
 controller's flops start unknown in simulation, and a real controller starts

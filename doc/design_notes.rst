@@ -654,7 +654,7 @@ passed: -5.06 dB at 2.44 GHz at tt, and -4.2 dB at 2.0 GHz at the slow
 corners, the least rejection on the curve. The supply damping in fulnar_step
 (40 pF behind 2 ohm) loads the pin near the band, so that the pin's ripple
 lies 2.5 to 3.0 dB below the source's at 2.44 GHz (a scratch copy of the psrr
-deck at the five corners). Against the source the ripple at rfout is -7.4 to
+deck at the five corners, extracted core). Against the source the ripple at rfout is -7.4 to
 -8.1 dB there.
 
 Linearity
@@ -1986,7 +1986,7 @@ Detector clears in low gain
    -24.4 dBm sets the detector, which clears 2.4 ns later in low gain with the
    blocker still there. High gain returns at the end of every hold, for 42 and
    15 ns, before the detector sets again (a scratch copy of the overload
-   deck). The detector bench reads its clear level in high gain with lo held
+   deck, extracted core). The detector bench reads its clear level in high gain with lo held
    low, and the overload bench's blocker is -10 dBm, so neither saw it. It is
    not fixed. The README and the datasheet state it beside the protection's
    rows.

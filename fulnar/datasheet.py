@@ -596,8 +596,9 @@ def spec_rows(run):
             least = None
             views = ["model"] if spec.figure.startswith("model.") else []
             worst_text, where = "", ""
+        status = row_status(run, spec, bool(values), least)
         rows.append([escape(spec.about), limit_text(spec), escape(spec.unit)] + cells
-                    + [worst_text, escape(where), ", ".join(views), escape(row_status(run, spec, bool(values), least))])
+                    + [worst_text, escape(where), ", ".join(views), escape(status)])
     return rows
 
 

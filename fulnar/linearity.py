@@ -133,12 +133,12 @@ def sweep_words(points):
 
 
 def gap_around(value, pin, points):
-    """The failed points between the two runs that bracket value, which an interpolation would cross."""
+    """The two runs that bracket value, and the failed points between them that an interpolation would cross."""
     below = max((p for p in pin if p <= value), default=None)
     above = min((p for p in pin if p >= value), default=None)
     if below is None or above is None:
-        return []
-    return [p for p in points if below < p < above and p not in pin]
+        return below, above, []
+    return below, above, [p for p in points if below < p < above and p not in pin]
 
 
 def compression_record(args):
@@ -157,11 +157,12 @@ def compression_record(args):
             failures.append(f"{name}: {error}")
             value = None
         # A crossing read between two runs with failed runs between them is not a measurement
-        skipped = gap_around(value, pin, args.points) if name.startswith("input_") and value is not None else []
-        if skipped:
-            failures.append(f"{name}: the gain crosses its level between {max(p for p in pin if p <= value):g} "
-                            f"and {min(p for p in pin if p >= value):g} dBm, across {len(skipped)} failed runs")
-            value = None
+        if name.startswith("input_") and value is not None:
+            below, above, skipped = gap_around(value, pin, args.points)
+            if skipped:
+                failures.append(f"{name}: the gain crosses its level between {below:g} and {above:g} dBm, "
+                                f"across {len(skipped)} failed runs")
+                value = None
         figures.append((name, value, "dB" if name.endswith("_db") else "dBm", 2))
     run = (f"signoff sim {CONFIG} compression --corner {args.corner} --samples 0 --at pin_dbm=P "
            f"{sweep_words(args.points)}")

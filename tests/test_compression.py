@@ -287,10 +287,15 @@ def test_record_of_a_full_sweep(tmp_path):
     assert figures["input_p1db_dbm"][1] == "dBm"
 
 
-def test_record_of_a_failed_run(tmp_path):
-    sweep_runs(tmp_path / "runs", skip=[-10.0])
-    runs_module.make_point(tmp_path / "runs", -10.0, "compression", {}, status=1,
+def sweep_with_failed_run(runs, failed):
+    """Every point passed but one, whose signoff sim stopped on an ngspice error."""
+    sweep_runs(runs, skip=[failed])
+    runs_module.make_point(runs, failed, "compression", {}, status=1,
                            output=(CASES / "linearity_failed_run.txt").read_text())
+
+
+def test_record_of_a_failed_run(tmp_path):
+    sweep_with_failed_run(tmp_path / "runs", -10.0)
     status, keys, figures, _, rows = record_of(tmp_path)
     assert status == 1
     assert keys["status"].startswith("failed: -10 dBm: signoff sim exited 1: compression tt pin_dbm=-10.0: ngspice: ERROR")
@@ -302,9 +307,7 @@ def test_record_of_a_failed_run(tmp_path):
 
 def test_record_crossing_over_failed_runs_gives_no_figure(tmp_path):
     # P1dB lies between -18 and -16 dBm, and the run at -16 dBm failed
-    sweep_runs(tmp_path / "runs", skip=[-16.0])
-    runs_module.make_point(tmp_path / "runs", -16.0, "compression", {}, status=1,
-                           output=(CASES / "linearity_failed_run.txt").read_text())
+    sweep_with_failed_run(tmp_path / "runs", -16.0)
     status, keys, figures, _, _ = record_of(tmp_path)
     assert status == 1
     assert ("input_p1db_dbm: the gain crosses its level between -18 and -14 dBm, across 1 failed runs"
@@ -314,10 +317,12 @@ def test_record_crossing_over_failed_runs_gives_no_figure(tmp_path):
 
 
 def test_gap_around_in_both_orders():
-    assert linearity.gap_around(-17.0, [-20.0, -18.0, -14.0], [-20.0, -18.0, -16.0, -14.0]) == [-16.0]
-    assert linearity.gap_around(-17.0, [-14.0, -18.0, -20.0], [-14.0, -16.0, -18.0, -20.0]) == [-16.0]
-    assert linearity.gap_around(-19.0, [-20.0, -18.0, -14.0], [-20.0, -18.0, -16.0, -14.0]) == []
-    assert linearity.gap_around(-18.0, [-20.0, -18.0, -14.0], [-20.0, -18.0, -16.0, -14.0]) == []
+    points = [-20.0, -18.0, -16.0, -14.0]
+    assert linearity.gap_around(-17.0, [-20.0, -18.0, -14.0], points) == (-18.0, -14.0, [-16.0])
+    assert linearity.gap_around(-17.0, [-14.0, -18.0, -20.0], points[::-1]) == (-18.0, -14.0, [-16.0])
+    assert linearity.gap_around(-19.0, [-20.0, -18.0, -14.0], points) == (-20.0, -18.0, [])
+    assert linearity.gap_around(-18.0, [-20.0, -18.0, -14.0], points) == (-18.0, -18.0, [])
+    assert linearity.gap_around(-12.0, [-20.0, -18.0, -14.0], points) == (-14.0, None, [])
 
 
 def test_record_short_of_compression(tmp_path):

@@ -121,7 +121,7 @@ The table comes from a clean-clone CI run of commit c65efe5, `signoff run signof
 
 Every row is met at every corner except the low-gain IIP3, a stretch row that gates nothing. High-gain NF at tt is 1.264 dB with the step in place, against 1.376 dB before the step, since Rb at 14 kohm adds less noise than the 2.6 kohm it replaced. The model row compares fulnar/model.py, whose core is the NFmin equation of bipolar noise theory, with ngspice .noise of the whole amplifier at each corner (doc/design_notes.rst, Noise and gain model). signoff labels the rows "schematic" in its own table, because the coils have no layout, although the core in these runs is the extracted one.
 
-The protection's rows hold under the conditions in their names, and two cases outside them fail. In low gain the detector clears at a higher level than in high gain, at fast_cold above the blocker that tripped it, so a blocker held near the set level returns high gain for a moment at the end of every hold before the protection trips again. A blocker switched on much faster than 100 ns takes Q2 past 1.6 V before the protection acts, to 2.49 V at fast_cold for -10 dBm switched on in 1 ns. Both come from scratch copies of the overload deck (datasheet, Gain step and overload protection).
+The protection's rows hold under the conditions in their names, and two cases outside them fail. In low gain the detector clears at a higher level than in high gain, at fast_cold above the blocker that tripped it, so a blocker held near the set level returns high gain for a moment at the end of every hold before the protection trips again. A blocker switched on much faster than 100 ns takes Q2 past 1.6 V before the protection acts, to 2.49 V at fast_cold for -10 dBm switched on in 1 ns. Both come from scratch copies of the overload deck on the extracted core (datasheet, Gain step and overload protection).
 
 The core alone is signed off by `signoff run signoff/fulnar_core.toml` (DRC, LVS, extraction and its mirror row, Ic1 / Iref from 38.30 to 42.86 over its corners, limit 36 to 44, same CI run).
 
